@@ -1,0 +1,37 @@
+# Zampt build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists channel test signoff clean
+
+all: netlists
+
+# Netlist each leaf cell as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# Run the channel bench at the typical corner
+channel: netlists
+	signoff sim signoff/zampt.toml channel --corner typical
+
+# Run the Tcl test suites
+test:
+	tclsh tests/all.tcl
+
+# Run the whole sign-off on every configuration
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build
