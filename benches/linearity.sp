@@ -1,0 +1,31 @@
+* Zampt channel settled at seven temperatures
+
+.param clock_delay=20u
+.include $ROOT/benches/channel_fixture.spice
+.option method=gear reltol=1e-4
+
+.control
+save holdp holdn smp sup
+foreach temperature -20 -2.5 15 32.5 50 67.5 85
+  option temp=$temperature
+  tran 20n 1022u
+
+  * held outputs after the ADC samples at the end of cycle 19
+  let t_smp_fall = 1e30
+  let hp = 1e30
+  let hn = 1e30
+  meas tran vsupply find v(sup) at=900u
+  let half = vsupply/2
+  meas tran t_smp_fall when v(smp)=half fall=1 td=1000u
+  let tread = t_smp_fall + 200n
+  meas tran hp find v(holdp) at=tread
+  meas tran hn find v(holdn) at=tread
+  if t_smp_fall > 1e29 | hp > 1e29 | hn > 1e29
+    echo "Error: no sample read at $temperature C"
+  else
+    let vout = (hp - hn)*1e3
+    echo "point $temperature $&vout"
+  end
+end
+.endc
+.end
