@@ -14,7 +14,7 @@ Zampt is a temperature front end IP for sensor-hub chips on IHP SG13G2. Two iden
 
 ## Status and results
 
-The channel is not built yet. The project holds its sign-off configuration with the locked rows, the channel netlist, the channel and linearity benches, the CI script and the design review. No leaf cell exists, so no row has a figure. The table lists the binding rows and their state in the last sign-off run (`signoff run signoff/zampt.toml`, SIGNOFF OPEN).
+The channel is not built yet. The project holds its sign-off configuration with the locked rows, the channel netlist, the channel and linearity benches with the Tcl fit of the linearity run and its tests, the CI script and the design review. No leaf cell exists, so no row has a figure. The table lists the binding rows and their state in the last sign-off run (`signoff run signoff/zampt.toml`, SIGNOFF OPEN).
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -57,6 +57,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | cells/ | xschem schematics of the leaf cells (none yet) |
 | netlist/ | SPICE of zampt_channel (zampt_core not yet) |
 | benches/ | ngspice decks of the benches |
+| scripts/ | Tcl measurement scripts (linearity fit) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | Tcl test runner and suites, inputs in tests/cases/ |
 | doc/ | design review and design notes |
