@@ -56,7 +56,7 @@ Half-size dummies on p1eb beside the auto-zero switches leaked 177 pA through th
 
 ## Clock edges stalled the transient
 
-Gear stopped with 'timestep too small' on clock edges, at vdd and at core nodes, and the clock generator's operating point did not converge with the full supply at slow_cold. The -20 C point of the linearity run still stalled after the tolerances were tightened. The transient benches now ramp the supply through 1 ohm onto 10 pF of decoupling, load the clock input with 100 fF of wiring and run with abstol=1e-12, vntol=1e-6, chgtol=1e-16 and a 1 Tohm shunt on every node (rshunt). The shunt also lets the phase-1 operating point of the loop and noise benches converge. It moves a summing node by about 10 uV over a phase, on both sides alike.
+Gear stopped with 'timestep too small' on clock edges, at vdd and at core nodes, and the clock generator's operating point did not converge with the full supply at slow_cold. The -20 C point of the linearity run still stalled after the tolerances were tightened. The transient benches now ramp the supply through 1 ohm onto 10 pF of decoupling, load the clock input with 100 fF of wiring and run with abstol=1e-12, vntol=1e-6, chgtol=1e-16 and a 1 Tohm shunt on every node (rshunt). The shunt moves a summing node by about 10 uV over a phase, on both sides alike.
 
 ## Timing from absolute edge times lost its digits
 
@@ -69,3 +69,7 @@ Seven 8-cycle channel transients at one corner took about 45 minutes with the ot
 ## The restart deck's operating point does not converge
 
 With the supply already up, the operating point of four channels, each with its clock generator, fails at typical even with gmin and source stepping. The restart rows have no figure yet and stand in the pending list. The clock generator's own bench avoids the same failure by ramping its supply, which the restart cases must not do, because a ramp from 0 V loses a start at vdd through the output junctions.
+
+## The loop bench's phase-1 operating point failed at slow_cold
+
+Gmin stepping folded near 1e-8 S, where gmin outweighs the 100 to 250 Mohm devices that set the OTA's first-stage common mode and the restart detector holds the outputs low. Source stepping folded at 11 % of the supply. ngspice then reported the end of a 10 us transient as the operating point, so the phase-1 figures at slow_cold came from a wrong state. The loop and noise benches now switch that fallback off (`optran 1 1 1 0 0 0`), so a failed operating point fails the run, and start each operating point from a nodeset of every named net taken from the settled transient. The nodesets are off during the transient, whose settled values did not change. With them, ota_loop gives figures at all three corners in the helper's development runs of the bench, and the same figures as before at typical and fast_hot. The nets inside zampt_core go by their schematic names, so a drawn core must label them.
