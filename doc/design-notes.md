@@ -72,4 +72,4 @@ With the supply already up, the operating point of four channels, each with its 
 
 ## The loop bench's phase-1 operating point failed at slow_cold
 
-Gmin stepping folded near 1e-8 S, where gmin outweighs the 100 to 250 Mohm devices that set the OTA's first-stage common mode and the restart detector holds the outputs low. Source stepping folded at 11 % of the supply. ngspice then reported the end of a 10 us transient as the operating point, so the phase-1 figures at slow_cold came from a wrong state. The loop and noise benches now switch that fallback off (`optran 1 1 1 0 0 0`), so a failed operating point fails the run, and start each operating point from a nodeset of every named net taken from the settled transient. The nodesets are off during the transient, whose settled values did not change. With them, ota_loop gives figures at all three corners in the helper's development runs of the bench, and the same figures as before at typical and fast_hot. The nets inside zampt_core go by their schematic names, so a drawn core must label them.
+Gmin stepping folded near 1e-8 S, where gmin outweighs the 100 to 250 Mohm devices that set the OTA's first-stage common mode and the restart detector holds the outputs low. Source stepping folded at 11 % of the supply. ngspice then reported the end of a 10 us transient as the operating point, so the phase-1 figures at slow_cold came from a wrong state. The loop and noise benches now switch that fallback off (`optran 1 1 1 0 0 0`), so a failed operating point fails the run, and start each operating point from a nodeset of every named net taken from the settled transient. The nodesets are off during the transient, whose settled values did not change. With them, `signoff sim` of ota_loop on 2026-12-23 gave figures at all three corners, and the same figures as before at typical and fast_hot. The nets inside zampt_core go by their schematic names, so a drawn core must label them.
