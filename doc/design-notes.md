@@ -73,3 +73,7 @@ With the supply already up, the operating point of four channels, each with its 
 ## The loop bench's phase-1 operating point failed at slow_cold
 
 Gmin stepping folded near 1e-8 S, where gmin outweighs the 100 to 250 Mohm devices that set the OTA's first-stage common mode and the restart detector holds the outputs low. Source stepping folded at 11 % of the supply. ngspice then reported the end of a 10 us transient as the operating point, so the phase-1 figures at slow_cold came from a wrong state. The loop and noise benches now switch that fallback off (`optran 1 1 1 0 0 0`), so a failed operating point fails the run, and start each operating point from a nodeset of every named net taken from the settled transient. The nodesets are off during the transient, whose settled values did not change. With them, `signoff sim` of ota_loop on 2026-12-23 gave figures at all three corners, and the same figures as before at typical and fast_hot. The nets inside zampt_core go by their schematic names, so a drawn core must label them.
+
+## Gain error of 4.5 % at fast_hot
+
+The gain bench reads the core after its fourth and seventh cycles from power-up. At fast_hot the output common mode starts 150 mV below vcm and recovers by only about 15 % a cycle, because the switched-capacitor CMFB moves cmfb by the refresh-to-sense capacitance ratio each cycle. At the two reads it is still 100 and 68 mV low, so the low output sits near 0.1 V at the larger input, where the output stage's sinks leave saturation and the differential output falls short (465 to 470 mV against 480 mV). The summing nodes follow the output common mode through the auto-zero switches, 0.17 to 0.33 V against vcm at 0.43 V. These figures come from a probe of the gain bench at fast_hot on the schematic (signoff sim, 2026-12-23), which saved the outputs and summing nodes at the end of each phase 2. Even settled, the channel bench leaves the common mode 51.5 mV low at fast_hot, so the cmref replica also misses the cmfb level that the output stage needs there. Not fixed yet: the CMFB must settle faster from power-up and cmref must track the output stage at fast_hot.
