@@ -95,7 +95,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 17
      - A restart device still conducting at the read shifts the output by 10 mV, which an output-per-kelvin window accepts, and a supply ramp from 0 V loses a start at vdd through the output junctions.
      - Degrades accuracy
-     - The restart deck starts with the supply up and compares each case with a normal start in the same deck.
+     - The restart deck sets the rails only once the supply is up, through kit forcing devices on the outputs during the first phase 1, and compares each case with a normal start in the same deck.
      - restart bench, rows restart_output and restart_common_mode
    * - 18
      - The only locked file is of kind models, which runs no DRC, LVS or extraction, so a drawn core with a DRC error or an unmatched extraction would pass.

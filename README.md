@@ -16,7 +16,7 @@ Zampt is a temperature front end IP for sensor-hub chips on IHP SG13G2. Two iden
 
 The whole channel is built as first-cut schematics on sg13_lv devices: the PTAT core with its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each binding row and its figure in the CI run named beside it. Every figure comes from the schematic netlists with estimated wire loads; nothing is drawn or extracted yet, and the model and the logic do not exist yet.
 
-The run is `signoff run signoff/zampt.toml` in the clean-clone CI run of 2026-12-22 (SIGNOFF FAIL, because signoff/pending did not yet list its failures). Each figure is the worst over the corners that the row covers.
+The run is `signoff run signoff/zampt.toml` in the clean-clone CI run of 2026-12-23 (SIGNOFF OPEN: every failure is on the pending list). Each figure is the worst over the corners that the row covers, with the typical figure beside it where they differ.
 
 | Row | Limit | Figure, schematic | State |
 |---|---|---|---|
@@ -24,11 +24,11 @@ The run is `signoff run signoff/zampt.toml` in the clean-clone CI run of 2026-12
 | output_typical | 380 to 500 mV at 27 °C | 445.6 mV | met |
 | output_ptat | 1250 to 1750 µV/K | 1410 to 1484 µV/K | met |
 | output_common_mode | at most 30 mV | 51.5 mV at fast_hot (4.5 mV typical) | pending |
-| linearity | at most 0.5 °C | no figure, the run stopped at the 30-minute limit | pending |
+| linearity | at most 0.5 °C | 5.89 °C at fast_hot (0.549 °C typical, 0.410 °C slow_cold) | pending |
 | offset | at most 0.3 mV, 20 samples | 0.083 mV | met |
 | gain_error | at most 1 % | 4.47 % at fast_hot (0.0001 % typical) | pending |
-| phase_margin | at least 55° | 87.8° typical, 83.4° fast_hot, none at slow_cold | pending |
-| phase_margin_autozero | at least 45° | 84.6° typical, 73.3° fast_hot, none at slow_cold | pending |
+| phase_margin | at least 55° | 83.4° at fast_hot (87.8° typical) | met |
+| phase_margin_autozero | at least 45° | 73.3° at fast_hot (84.6° typical) | met |
 | noise | at most 20 µV rms, estimate | 74.4 µV | pending |
 | core_loop_margin | at least 45° | 61.7° | met |
 | startup_fast_ramp | at most 100 µs | 46.3 µs | met |
@@ -38,9 +38,12 @@ The run is `signoff run signoff/zampt.toml` in the clean-clone CI run of 2026-12
 | sampling_kick (project) | at most 10 µV | 117 µV | pending |
 | phase_gap (project) | at least 2 ns | 2.70 ns | met |
 | sample_lead (project) | at least 2 ns | 2.73 ns | met |
-| ota_bandwidth (project) | 0.8 to 1.2 MHz | 1.08 MHz typical, 1.00 MHz fast_hot, none at slow_cold | pending |
-| loop_operating_point (project) | at most 2 mV | 1.50 mV typical, 2.69 mV fast_hot | pending |
-| restart_output, restart_common_mode (project) | 0.14 mV, 30 mV | no figure, the deck's operating point does not converge | pending |
+| ota_bandwidth (project) | 0.8 to 1.2 MHz | 0.750 MHz at slow_cold (1.08 MHz typical) | pending |
+| loop_operating_point (project) | at most 2 mV | 2.69 mV at fast_hot (1.50 mV typical) | pending |
+| restart_output (project) | at most 0.14 mV, typical | 0.009 mV | met |
+| restart_common_mode (project) | at most 30 mV, typical | 47.5 mV | pending |
+
+At fast_hot the output common mode starts far below vcm and settles slowly, which compresses the larger outputs. This one cause sets the gain error, the linearity at fast_hot and the common-mode rows (see doc/design-notes.md).
 
 The model, trim and logic rows have no bench yet.
 
@@ -75,10 +78,10 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 | Run | Budget | Measured |
 |---|---|---|
-| Settled 20-cycle channel transient, one core | 90 s | 12 min 51 s at the typical corner in the CI run of 2026-12-22, with seven other runs sharing the 8 cores |
-| Whole CI, 8 cores | 30 min | 32 min 33 s in the CI run of 2026-12-22, with the linearity run stopped at its 30-minute limit; it is now allowed 60 minutes, which will lengthen CI |
+| Settled 20-cycle channel transient, one core | 90 s | 14 min 33 s at the typical corner in a signoff sim run of the channel bench on 2026-12-23, with two to four other runs on the machine |
+| Whole CI, 8 cores | 30 min | 43 min 53 s in the clean-clone CI run of 2026-12-23 before the restart deck ran, which takes about 28 minutes on its own |
 
-Both budgets are missed. The tolerances that keep gear past the clock edges (see doc/design-notes.md) cost most of the time, and the linearity run (seven 8-cycle transients at each corner) sets the length of CI.
+Both budgets are missed. The tolerances that keep gear past the clock edges (see doc/design-notes.md) cost most of the time. The linearity run (seven 8-cycle transients at each corner) and the restart run (four channels over 1.3 ms) set the length of CI.
 
 ## Files
 

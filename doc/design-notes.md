@@ -68,7 +68,7 @@ Seven 8-cycle channel transients at one corner took about 45 minutes with the ot
 
 ## The restart deck's operating point does not converge
 
-With the supply already up, the operating point of four channels, each with its clock generator, fails at typical even with gmin and source stepping. The restart rows have no figure yet and stand in the pending list. The clock generator's own bench avoids the same failure by ramping its supply, which the restart cases must not do, because a ramp from 0 V loses a start at vdd through the output junctions.
+With the supply already up, the operating point of four channels, each with its clock generator, fails at typical with gmin stepping, source stepping, raised iteration limits and nodesets on the core and bias. A start with `uic` fails too, because the clock generator does not survive a supply step and each cap_cmim hides a small series resistor to an internal node that `uic` starts at 0 V, which loses a rail start within a picosecond. The deck now ramps each supply like the other benches and sets the rails once the supply is up. Kit devices (10u/0.13u PMOS, 5u/0.13u NMOS) hold the outputs at a rail from 2 to 25 us, inside the first phase 1, while the auto-zero switches join the summing nodes to them. At release the outputs and summing nodes are within 6.2 mV of their rail. Every case carries the same devices, and their gates sit 0.4 V beyond the rails when off. A first run stalled at a late clock edge because the deck's clocks lacked the 100 fF wire load of the other benches, and a second stopped at signoff's 30-minute limit, so the bench now allows 60 minutes. In the signoff sim run of 2026-12-23 at typical (27 min 45 s, with the clean-clone CI run sharing the cores for most of it) every case settles to the normal start within 0.009 mV, and the common mode ends 20 to 48 mV below vcm after six cycles, the normal start 22 mV, because the CMFB settles slowly from power-up (see the gain error at fast_hot).
 
 ## The loop bench's phase-1 operating point failed at slow_cold
 
