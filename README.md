@@ -79,7 +79,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | Run | Budget | Measured |
 |---|---|---|
 | Settled 20-cycle channel transient, one core | 90 s | 14 min 33 s at the typical corner in a signoff sim run of the channel bench on 2026-12-23, with two to four other runs on the machine |
-| Whole CI, 8 cores | 30 min | 43 min 53 s in the clean-clone CI run of 2026-12-23 before the restart deck ran, which takes about 28 minutes on its own |
+| Whole CI, 8 cores | 30 min | 52 min 24 s in the clean-clone CI run of 2026-12-23, in which the restart run alone took about 28 CPU-minutes |
 
 Both budgets are missed. The tolerances that keep gear past the clock edges (see doc/design-notes.md) cost most of the time. The linearity run (seven 8-cycle transients at each corner) and the restart run (four channels over 1.3 ms) set the length of CI.
 
