@@ -6,7 +6,7 @@
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
 
 .control
-save holdp holdn outp outn vcm smp clk vdd tk i(vsup) xdut.vhi xdut.vlo xdut.p1 xdut.p1b xdut.p1e xdut.p1eb xdut.p2 xdut.p2b
+save holdp holdn outp outn vcm smp clk vdd tk i(vsup) xhub.xdut.vhi xhub.xdut.vlo xhub.xdut.p1 xhub.xdut.p1b xhub.xdut.p1e xhub.xdut.p1eb xhub.xdut.p2 xhub.xdut.p2b
 tran 10n 1022u
 meas tran vsupply find v(vdd) at=900u
 let half = vsupply/2
@@ -16,19 +16,19 @@ let tstart = 968u
 
 * phase edges of the last cycle, each timed from its clock edge so that nanoseconds keep their digits
 meas tran t_clk_fall when v(clk)=half fall=1 td=tstart
-meas tran t_p1e_fall trig v(clk) val=half fall=1 td=tstart targ v(xdut.p1e) val=half fall=1 td=tstart
-meas tran t_p1eb_rise trig v(clk) val=half fall=1 td=tstart targ v(xdut.p1eb) val=half rise=1 td=tstart
-meas tran t_p1_fall trig v(clk) val=half fall=1 td=tstart targ v(xdut.p1) val=half fall=1 td=tstart
-meas tran t_p1b_rise trig v(clk) val=half fall=1 td=tstart targ v(xdut.p1b) val=half rise=1 td=tstart
-meas tran t_p2_rise trig v(clk) val=half fall=1 td=tstart targ v(xdut.p2) val=half rise=1 td=tstart
-meas tran t_p2b_fall trig v(clk) val=half fall=1 td=tstart targ v(xdut.p2b) val=half fall=1 td=tstart
+meas tran t_p1e_fall trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p1e) val=half fall=1 td=tstart
+meas tran t_p1eb_rise trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p1eb) val=half rise=1 td=tstart
+meas tran t_p1_fall trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p1) val=half fall=1 td=tstart
+meas tran t_p1b_rise trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p1b) val=half rise=1 td=tstart
+meas tran t_p2_rise trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p2) val=half rise=1 td=tstart
+meas tran t_p2b_fall trig v(clk) val=half fall=1 td=tstart targ v(xhub.xdut.p2b) val=half fall=1 td=tstart
 meas tran t_smp_fall trig v(clk) val=half rise=1 td=t_clk_fall targ v(smp) val=half fall=1 td=t_clk_fall
-meas tran t_p2_fall trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p2) val=half fall=1 td=t_clk_fall
-meas tran t_p2b_rise trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p2b) val=half rise=1 td=t_clk_fall
-meas tran t_p1_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p1) val=half rise=1 td=t_clk_fall
-meas tran t_p1b_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p1b) val=half fall=1 td=t_clk_fall
-meas tran t_p1e_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p1e) val=half rise=1 td=t_clk_fall
-meas tran t_p1eb_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xdut.p1eb) val=half fall=1 td=t_clk_fall
+meas tran t_p2_fall trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p2) val=half fall=1 td=t_clk_fall
+meas tran t_p2b_rise trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p2b) val=half rise=1 td=t_clk_fall
+meas tran t_p1_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p1) val=half rise=1 td=t_clk_fall
+meas tran t_p1b_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p1b) val=half fall=1 td=t_clk_fall
+meas tran t_p1e_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p1e) val=half rise=1 td=t_clk_fall
+meas tran t_p1eb_next trig v(clk) val=half rise=1 td=t_clk_fall targ v(xhub.xdut.p1eb) val=half fall=1 td=t_clk_fall
 
 * later and earlier of each pair, written out because ngspice has no two-argument max or min
 let p1e_off = (t_p1e_fall + t_p1eb_rise + abs(t_p1e_fall - t_p1eb_rise))/2
@@ -60,6 +60,13 @@ meas tran hn find v(holdn) at=tread
 meas tran vref find v(vcm) at=tread
 let vout = (hp - hn)*1e3
 echo "vout_mv = $&vout"
+
+* settling over the last cycle, in C at 1.4 mV a degree
+let tprevious = tread - 50u
+meas tran hp_previous find v(holdp) at=tprevious
+meas tran hn_previous find v(holdn) at=tprevious
+let settle = abs(hp - hn - hp_previous + hn_previous)/1.4e-3
+echo "settle_c = $&settle"
 meas tran tbench find v(tk) at=tread
 let vptat = vout*1e3/(tbench + 273.15)
 echo "ptat_uv_per_k = $&vptat"
@@ -72,7 +79,7 @@ let idd = -isup*1e6
 echo "idd_ua = $&idd"
 
 * kick on vhi - vlo when p1e opens, against late phase 2 before it
-let core_dv = v(xdut.vhi) - v(xdut.vlo)
+let core_dv = v(xhub.xdut.vhi) - v(xhub.xdut.vlo)
 let t_p1e_off = t_clk_fall + p1e_off
 meas tran dv_open find core_dv at=t_p1e_off
 meas tran dv_late find core_dv at=tstart

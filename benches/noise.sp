@@ -39,7 +39,7 @@ end
 setplot previous
 wrdata phase2.txt onoise_spectrum
 set before = $curplot
-noise v(vhi,vlo) vsup dec 20 0.01 1g
+noise v(vhi,vlo) vsup dec 20 0.01 1g 1
 strcmp unchanged $before $curplot
 if $unchanged = 0
   echo "Error: the core noise run did not run"
@@ -47,6 +47,20 @@ if $unchanged = 0
 end
 setplot previous
 wrdata core.txt onoise_spectrum
+
+* shares of the core pair and of its mirror units
+let pair = 0*onoise_spectrum
+foreach device xm1 xm2
+  let pair = pair + onoise_n.xptat.{$device}.nsg13_lv_nmos^2
+end
+let pair = sqrt(pair)
+wrdata pair.txt pair
+let mirror = 0*onoise_spectrum
+foreach device xp1 xp2a xp2b xp2c xp2d xp2e xp2f xp2g xp2h
+  let mirror = mirror + onoise_n.xptat.{$device}.nsg13_lv_pmos^2
+end
+let mirror = sqrt(mirror)
+wrdata mirror.txt mirror
 .endc
 
 * solve phase 1 from its settled state

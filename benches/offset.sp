@@ -27,5 +27,11 @@ let held = v(holdp) - v(holdn)
 meas tran out find held at=tread
 let residual = abs(out)/6*1e3
 echo "residual_mv = $&residual"
+
+* settling over the last cycle, in C at 1.4 mV a degree
+let tprevious = tread - 50u
+meas tran out_previous find held at=tprevious
+let settle = abs(out - out_previous)/1.4e-3
+echo "settle_c = $&settle"
 .endc
 .end

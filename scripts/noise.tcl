@@ -86,6 +86,14 @@ proc doubleSampling {frequency} {
     return [expr {4.0 * sin($pi * $frequency * $holdSeconds) ** 2}]
 }
 
+# Noise of a core spectrum in the band, with its part above half the clock folded into it
+proc coreBand {core} {
+    global clockHz bandLow bandHigh
+    set fold [expr {2.0 * ($bandHigh - $bandLow) / $clockHz}]
+    return [expr {[integrate $core $bandLow $bandHigh]
+        + [integrate $core [expr {$clockHz / 2}] [lindex $core end-1]] * $fold}]
+}
+
 # Combine the contributions, referred to vhi - vlo, in V^2
 proc estimate {phase1 phase2 core beta} {
     global clockHz bandLow bandHigh sampledFloorHz gain
@@ -96,12 +104,10 @@ proc estimate {phase1 phase2 core beta} {
     set top [lindex $phase2 end-1]
     set frozen [integrate $phase1 $sampledFloorHz [lindex $phase1 end-1]]
     set settled [integrate $phase2 $sampledFloorHz $top]
-    set coreTop [lindex $core end-1]
-    dict set parts ktc [expr {$frozen / ($gain * $beta) ** 2 * $fold}]
+    dict set parts phase1 [expr {$frozen / ($gain * $beta) ** 2 * $fold}]
     dict set parts amplifier [expr {$settled / $gain ** 2 * $fold}]
     dict set parts flicker [expr {[integrate $phase2 $bandLow $bandHigh doubleSampling] / $gain ** 2}]
-    dict set parts core [expr {[integrate $core $bandLow $bandHigh]
-        + [integrate $core [expr {$clockHz / 2}] $coreTop] * $fold}]
+    dict set parts core [coreBand $core]
     return $parts
 }
 
@@ -168,16 +174,23 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--from"} {
 }
 
 lassign [readLog [file join $directory noise.log]] beta opError
-set parts [estimate [readSpectrum [file join $directory phase1.txt]] \
-    [readSpectrum [file join $directory phase2.txt]] [readSpectrum [file join $directory core.txt]] $beta]
+foreach name {phase1 phase2 core pair mirror} {
+    set spectrum($name) [readSpectrum [file join $directory $name.txt]]
+}
+set parts [estimate $spectrum(phase1) $spectrum(phase2) $spectrum(core) $beta]
 
 # Report each contribution and the total, in uV rms
 puts "noise: estimate from .noise, sampled terms folded into 0.1 to 50 Hz at 20 kHz"
 set total 0.0
-foreach name {ktc amplifier flicker core} {
+foreach name {phase1 amplifier flicker core} {
     set power [dict get $parts $name]
     set total [expr {$total + $power}]
     puts [format "noise_%s_uv = %.4g" $name [expr {sqrt($power) * 1e6}]]
+}
+
+# Report the shares of the core pair and its mirror, parts of the core term
+foreach name {pair mirror} {
+    puts [format "noise_%s_uv = %.4g" $name [expr {sqrt([coreBand $spectrum($name)]) * 1e6}]]
 }
 puts [format "feedback_factor = %.4g" $beta]
 puts [format "noise_op_error_mv = %.4g" $opError]

@@ -24,9 +24,9 @@ proc near {value expected tolerance} {
 }
 
 # Known answers from flat spectra: 1, 2 and 0.3 uV/rtHz, feedback factor 0.125
-test noise-ktc {frozen phase-1 noise of 1 uV/rtHz from 1 kHz to 1 MHz, over (6 x 0.125)^2, folded: 94.139 uV} {
+test noise-phase1 {frozen phase-1 noise of 1 uV/rtHz from 1 kHz to 1 MHz, over (6 x 0.125)^2, folded: 94.139 uV} {
     lassign [estimate --from $cases/noise_flat] status output
-    list $status [near [figure $output noise_ktc_uv] 94.1395 1e-3]
+    list $status [near [figure $output noise_phase1_uv] 94.1395 1e-3]
 } {0 1}
 
 test noise-amplifier {phase-2 output noise of 2 uV/rtHz over a gain of 6, folded: 23.535 uV} {
@@ -44,6 +44,16 @@ test noise-core {core noise of 0.3 uV/rtHz in band plus its folded part above 10
     list $status [near [figure $output noise_core_uv] 67.0149 1e-3]
 } {0 1}
 
+test noise-pair {pair share of 0.1 uV/rtHz, a third of the core's 0.3: 22.338 uV} {
+    lassign [estimate --from $cases/noise_flat] status output
+    list $status [near [figure $output noise_pair_uv] 22.3383 1e-3]
+} {0 1}
+
+test noise-mirror {mirror share of 0.2 uV/rtHz, two thirds of the core's 0.3: 44.677 uV} {
+    lassign [estimate --from $cases/noise_flat] status output
+    list $status [near [figure $output noise_mirror_uv] 44.6766 1e-3]
+} {0 1}
+
 test noise-total {contributions add in power: 117.928 uV} {
     lassign [estimate --from $cases/noise_flat] status output
     list $status [near [figure $output input_uv_rms] 117.9285 1e-3]
@@ -53,6 +63,11 @@ test noise-total {contributions add in power: 117.928 uV} {
 test noise-missing-spectrum {a missing core spectrum fails} {
     lassign [estimate --from $cases/noise_missing] status output
     list $status [string match "*cannot read spectrum*core.txt*" $output] [figure $output input_uv_rms]
+} {1 1 none}
+
+test noise-missing-pair {a missing pair spectrum fails} {
+    lassign [estimate --from $cases/noise_nopair] status output
+    list $status [string match "*cannot read spectrum*pair.txt*" $output] [figure $output input_uv_rms]
 } {1 1 none}
 
 test noise-ngspice-error {an error line in the ngspice log fails} {

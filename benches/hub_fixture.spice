@@ -1,0 +1,14 @@
+* Zampt channel on the hub: supply, clock wiring and ADC
+
+.include $ROOT/netlist/zampt_channel.spice
+.include $ROOT/benches/adc_fixture.spice
+
+* supply through 1 ohm onto 10 pF, clock through 1 kohm onto 100 fF of wiring
+.subckt hub_channel sup clkd vdd clk outp outn smp vcm holdp holdn
+rsup sup vdd 1
+xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
+rclk clkd clk 1k
+xclkwire clk 0 cparasitic C=100f
+xdut vdd 0 clk outp outn smp vcm zampt_channel
+xadc outp outn smp holdp holdn hub_adc
+.ends hub_channel
