@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists channel test signoff clean
+.PHONY: all deps netlists channel test signoff crossings clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ test: deps
 # Run the whole sign-off on every configuration
 signoff: deps netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Run the shortest benches at the crossings of the corners, outside CI
+crossings: deps netlists
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build
