@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists channel test signoff crossings clean
+.PHONY: all deps netlists layout channel test signoff crossings clean
 
 all: netlists
 
@@ -26,6 +26,12 @@ build/xschem/%.spice: cells/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
+# Draw the core
+layout: netlists build/layout/zampt_core.gds
+
+build/layout/zampt_core.gds: layout/zampt_core.py netlist/zampt_core.spice build/xschem/zampt_ota.spice build/xschem/zampt_sc.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zampt_core.py
+
 # Run the channel bench at the typical corner
 channel: deps netlists
 	signoff sim signoff/zampt.toml channel --corner typical
@@ -35,7 +41,7 @@ test: deps
 	tclsh tests/all.tcl
 
 # Run the whole sign-off on every configuration
-signoff: deps netlists
+signoff: deps netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run the shortest benches at the crossings of the corners, outside CI

@@ -77,3 +77,22 @@ Gmin stepping folded near 1e-8 S, where gmin outweighs the 100 to 250 Mohm devic
 ## Gain error of 4.5 % at fast_hot
 
 The gain bench reads the core after its fourth and seventh cycles from power-up. At fast_hot the output common mode starts 150 mV below vcm and recovers by only about 15 % a cycle, because the switched-capacitor CMFB moves cmfb by the refresh-to-sense capacitance ratio each cycle. At the two reads it is still 100 and 68 mV low, so the low output sits near 0.1 V at the larger input, where the output stage's sinks leave saturation and the differential output falls short (465 to 470 mV against 480 mV). The summing nodes follow the output common mode through the auto-zero switches, 0.17 to 0.33 V against vcm at 0.43 V. These figures come from a probe of the gain bench at fast_hot on the schematic (signoff sim, 2026-12-23), which saved the outputs and summing nodes at the end of each phase 2. Even settled, the channel bench leaves the common mode 51.5 mV low at fast_hot, so the cmref replica also misses the cmfb level that the output stage needs there. Not fixed yet: the CMFB must settle faster from power-up and cmref must track the output stage at fast_hot.
+
+## The split restart deck probed the summing nodes inside the core instance
+
+The first run of restart_high stopped with 'no such vector' for xcase.xdut.xcore.sump. zampt_channel brings the summing nodes out of zampt_core onto nets of its own, so the deck now probes them as xcase.xdut.sump.
+
+## ngspice read a device name after a loop variable as part of the variable
+
+In the noise deck, `onoise_n.xptat.$device.nsg13_lv_nmos` inside a foreach loop stopped with 'device.nsg13_lv_nmos: no such variable', because ngspice takes the dots into the variable's name. The deck writes the variable as `{$device}`.
+
+## The drawn core's first DRC runs
+
+These came from `signoff run signoff/zampt_core.toml --only drc` on the first output of layout/zampt_core.py, and each is mended in the script.
+
+| Rule | Cause | Fix |
+|---|---|---|
+| NBL.a | The deck grows a buried layer inside every n-well wider than 3 um, and its union with the ntap1 PCell's own buried layer left strips under 1 um. | The n-well tie is drawn as n+ active with contacts in the well, without the ntap1 PCell. |
+| Gat.d, Gat.f, Act.c | Under 0.3 um of width the MOS PCell centres a narrower channel in 0.3 um contact pads and moves its gate, so the gate extension drawn from fixed offsets cut into the active area. | The script reads each PCell's strips, gate and active area and draws from them. |
+| M1.d, M4.d | Via pads of 0.29 um on Metal1, and a spine of one track on Metal4, fell under the minimum areas of 0.09 and 0.144 um². | Metal1 pads of 0.31 um, and every spine and track at least 0.8 um long. |
+| TM1.b | The cmim PCell's TopMetal1 plate is not a fixed 0.565 um inside the MIM (it is 0.06 um outside at 15 um), so the next tab came within 1.51 um. | The tab and the pitch are taken from the plate that the PCell drew. |
