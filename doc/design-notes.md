@@ -96,3 +96,7 @@ These came from `signoff run signoff/zampt_core.toml --only drc` on the first ou
 | Gat.d, Gat.f, Act.c | Under 0.3 um of width the MOS PCell centres a narrower channel in 0.3 um contact pads and moves its gate, so the gate extension drawn from fixed offsets cut into the active area. | The script reads each PCell's strips, gate and active area and draws from them. |
 | M1.d, M4.d | Via pads of 0.29 um on Metal1, and a spine of one track on Metal4, fell under the minimum areas of 0.09 and 0.144 um². | Metal1 pads of 0.31 um, and every spine and track at least 0.8 um long. |
 | TM1.b | The cmim PCell's TopMetal1 plate is not a fixed 0.565 um inside the MIM (it is 0.06 um outside at 15 um), so the next tab came within 1.51 um. | The tab and the pitch are taken from the plate that the PCell drew. |
+
+## The first drawn core coupled its high-impedance nodes to the outputs
+
+The first drawing gave every net one Metal3 track a channel in name order at a 0.5 um pitch, with the spines side by side. Its extraction (`signoff extract signoff/zampt_core.toml zampt_core`) coupled cmref to fbn and outn by 56 fF, the load gate g to on by 43 fF against 3 fF to op, and sump to sumn by 95 fF. The gain bench on that extraction at typical gave a gain of 6.26 and 4.3 % of error, and once the summing nodes alone were shielded the output common mode ran to vdd from the third cycle on. Every track now lies between vss shield tracks, the spines between vss shield spines, at a 0.7 um pitch. The coupling between any two signal nets fell under 3.5 fF, and the gain bench on the extracted core gave 0.22 % at typical (`signoff sim signoff/zampt_core.toml gain --corner typical`, 2026-12-23). The shields put about 180 fF from each summing node to vss, which lowers the feedback factor.
