@@ -223,7 +223,10 @@ rows = []
 placed = set()
 for kind, test in kinds:
     line, width = [], 0.0
-    for device in [device for device in rest if test(device)]:
+    # devices on the summing nodes first, so that those nets' spines stay short
+    group = sorted([device for device in rest if test(device)],
+                   key=lambda device: not set(device["pins"]) & {"sump", "sumn"})
+    for device in group:
         placed.add(device["name"])
         size = device["w"] + 6.2 if kind == "cmim" else device["l"] + 1.8 if kind == "rhigh" else device["l"] + 5.0
         if line and width + size > row_width:
@@ -233,6 +236,7 @@ for kind, test in kinds:
         width += size
     if line:
         rows.append((kind, line))
+rows.sort(key=lambda row: not any(set(device["pins"]) & {"sump", "sumn"} for device in row[1]))
 missing = [device["name"] for device in rest if device["name"] not in placed]
 if missing:
     sys.exit("layout: no placement for " + ", ".join(missing))
