@@ -9,6 +9,13 @@ import pya
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 output = os.environ.get("ZAMPT_GDS", os.path.join(root, "build", "layout", "zampt_core.gds"))
 
+def fail(message):
+    # KLayout ends a script quietly with status 0 on sys.exit, so stop the process itself.
+    sys.stderr.write(message + "\n")
+    sys.stderr.flush()
+    os._exit(1)
+
+
 # Layers and rules, um
 layers = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -206,7 +213,7 @@ def by_name(names):
     for name in names:
         match = [device for device in devices if device["name"] == name]
         if not match:
-            sys.exit("layout: no device %s in the core netlist" % name)
+            fail("layout: no device %s in the core netlist" % name)
         found.append(match[0])
     return found
 
@@ -239,7 +246,7 @@ for kind, test in kinds:
 rows.sort(key=lambda row: not any(set(device["pins"]) & {"sump", "sumn"} for device in row[1]))
 missing = [device["name"] for device in rest if device["name"] not in placed]
 if missing:
-    sys.exit("layout: no placement for " + ", ".join(missing))
+    fail("layout: no placement for " + ", ".join(missing))
 
 # Common-centroid unit array: s sampling, f feedback, p and n the sides, d a dummy
 pattern = ["ps ns ps pf ns ps ns", "ns ps ns nf ps ns ps"]
@@ -322,11 +329,9 @@ uses = {}
 for tracks, pins in channels:
     for net, track_y in tracks:
         uses.setdefault(net, []).append(track_y)
-spines = sorted(net for net in uses if len(uses[net]) > 1 or net in ports)
+stubs = [port for port in ports if port not in uses]
+spines = sorted(net for net in uses if len(uses[net]) > 1 or net in ports) + stubs
 spine_x = {net: right_edge + (2 * number + 1) * pitch for number, net in enumerate(spines)}
-missing = [port for port in ports if port not in uses]
-if missing:
-    sys.exit("layout: ports with no device: " + ", ".join(missing))
 
 for tracks, pins in channels:
     first = {}
@@ -350,6 +355,8 @@ for tracks, pins in channels:
 
 # Spines on Metal4 join a net's tracks, and carry its port label
 for net, x in spine_x.items():
+    if net in stubs:
+        continue
     low, high = min(uses[net]), max(uses[net])
     box("Metal4", x - wire / 2, low - 0.4, x + wire / 2, high + 0.4)
     for track_y in uses[net]:
@@ -359,9 +366,14 @@ for net, x in spine_x.items():
     if net in ports:
         top.shapes(layout.layer(50, 25)).insert(pya.DText(net, pya.DTrans(x, (low + high) / 2)))
 
+# A port that no device uses still gets its labelled stub.
+for net in stubs:
+    box("Metal4", spine_x[net] - wire / 2, y, spine_x[net] + wire / 2, y + 1.0)
+    top.shapes(layout.layer(50, 25)).insert(pya.DText(net, pya.DTrans(spine_x[net], y + 0.5)))
+
 # Shield spines between the spines, joined to vss by a bar above the last channel
 bar_y = y + 1.0
-low = min(min(uses[net]) for net in spines)
+low = min(min(uses[net]) for net in spines if net not in stubs)
 for number in range(len(spines) + 1):
     x = right_edge + 2 * number * pitch
     box("Metal4", x - wire / 2, low - 0.4, x + wire / 2, bar_y + 0.145)

@@ -88,9 +88,11 @@ Both budgets are missed. The tolerances that keep gear past the clock edges (see
 | Path | Contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, with the reason for each size beside its device |
+| layout/ | KLayout script that draws zampt_core (`make layout`, GDS in build/layout), and the script that draws its picture |
+| crossings/ | configuration of the crossing corners that `make crossings` runs outside CI |
 | netlist/ | SPICE of zampt_core and zampt_channel |
 | benches/ | ngspice decks of the benches and their shared fixtures |
 | scripts/ | Tcl measurement scripts (linearity fit, noise estimate) |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | Tcl test runner and suites, inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| tests/ | Tcl test runner and suites, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design notes, crossing results and the layout picture |
