@@ -1,8 +1,9 @@
 * Zampt channel settled at seven temperatures
 
-* Each temperature starts from a 1 us supply ramp and is read after the cycles set here.
+* Each temperature starts from a 1 us supply ramp and is read after the cycles set here. Eight cycles
+* keep the seven transients within the run's time limit; settle_c shows what that leaves unsettled.
 .param clock_delay=5u ramp_time=1u
-.csparam cycles=20
+.csparam cycles=8
 .include $ROOT/benches/channel_fixture.spice
 * Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
