@@ -100,3 +100,11 @@ These came from `signoff run signoff/zampt_core.toml --only drc` on the first ou
 ## The first drawn core coupled its high-impedance nodes to the outputs
 
 The first drawing gave every net one Metal3 track a channel in name order at a 0.5 um pitch, with the spines side by side. Its extraction (`signoff extract signoff/zampt_core.toml zampt_core`) coupled cmref to fbn and outn by 56 fF, the load gate g to on by 43 fF against 3 fF to op, and sump to sumn by 95 fF. The gain bench on that extraction at typical gave a gain of 6.26 and 4.3 % of error, and once the summing nodes alone were shielded the output common mode ran to vdd from the third cycle on. Every track now lies between vss shield tracks, the spines between vss shield spines, at a 0.7 um pitch. The coupling between any two signal nets fell under 3.5 fF, and the gain bench on the extracted core gave 0.22 % at typical (`signoff sim signoff/zampt_core.toml gain --corner typical`, 2026-12-23). The shields put about 180 fF from each summing node to vss, which lowers the feedback factor.
+
+## The clock generator's delay chains set the cost of every transient
+
+Two chains of nine sg13g2_dlygate4sd3_1 cells rippled through 72 stages at every clock edge. Each gap now comes from a tied sg13g2_nor4_1 charging a 12 um cap_cmim through its four series PMOS, squared by a tied sg13g2_nand4_1 that switches near the top of the ramp, and each phase turns on only after the other has been off for one delay. A first try with an inv_1 squarer and 15 um of cmim drew 52 nA against the 50 nA budget and skewed the complements by 60 to 85 ps, because a mid-rail squarer needs more capacitance and draws crossbar current.
+
+## The transient stalled at node vdd at a clock edge
+
+With a maximum step of 200 ns or more the channel stopped with 'timestep too small' at node vdd. In scratch decks outside the project this was a Newton failure, not a collapse of the truncation error: after a rejected step across a switching event every smaller retry failed, while a fresh short step at the same instant converged, and neither itl4, trtol, the decoupling model nor the solver changed it. A 10 mohm or 1 mohm supply resistor let the retries recover, while 0.1 to 10 ohm did not. The new clock generator still stalled exactly at period boundaries of any repeating clock source, which points at how ngspice places the repeated breakpoints, and a clock written out cycle by cycle ran through at all three corners. A bench with a 10 mohm supply, the written-out clock, reltol=2e-4 and a 1 us maximum step ran the 20-cycle channel in 85.7 to 89.9 CPU-seconds at typical on the worker's branch; it is not joined to the project's benches yet.
