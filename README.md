@@ -47,11 +47,11 @@ At fast_hot the output common mode starts far below vcm and settles slowly, whic
 
 The model, trim and logic rows have no bench yet.
 
-Since that run the clock generator takes its 2 ns gaps from four RC ramp delays (a tied sg13g2_nor4_1 charging a 12 um cap_cmim, squared by a tied sg13g2_nand4_1) instead of two chains of nine delay cells. In signoff sim runs of the channel bench on 2026-12-23 it gave gap_ns of 4.15, 7.51 and 2.74 ns and smp_lead_ns of 4.20, 7.57 and 2.83 ns at typical, slow_cold and fast_hot, with vout_mv within 0.001 mV of the earlier generator at typical. The restart bench is now three decks, each a case beside its own normal start (restart_late, restart_high, restart_low), and every settled bench prints settle_c, the output's movement over its last cycle in degrees. The noise estimate prints the core pair's, the mirror's and the phase-1 parts. None of these changes has been through a whole CI run yet.
+Since that run the clock generator takes its 2 ns gaps from four RC ramp delays (a tied sg13g2_nor4_1 charging a 12 um cap_cmim, squared by a tied sg13g2_nand4_1) instead of two chains of nine delay cells. In signoff sim runs of the channel bench on the schematic on 2026-12-23, on a working branch whose bench also had the faster step settings of the design notes, it gave gap_ns of 4.15, 7.51 and 2.74 ns and smp_lead_ns of 4.20, 7.57 and 2.83 ns at typical, slow_cold and fast_hot, with vout_mv within 0.001 mV of the earlier generator at typical. The restart bench is now three decks, each a case beside its own normal start (restart_late, restart_high, restart_low), and every settled bench prints settle_c, the output's movement over its last cycle in degrees. The noise estimate prints the core pair's, the mirror's and the phase-1 parts. None of these changes has been through a whole CI run yet.
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml checks it: DRC is clean and extraction runs, and LVS matched once the leaf schematics were netlisted without their cparasitic wire loads, which it refuses while they are there. The gain bench on the extracted core gave 0.22 % at typical in a signoff sim run of 2026-12-23. zampt_core has no layout key in signoff/zampt.toml yet, so the rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml checks it: DRC is clean and extraction runs, and LVS matched once the leaf schematics were netlisted without their cparasitic wire loads, which it refuses while they are there. The gain bench on the extracted core gave 0.22 % at typical in a signoff sim run of signoff/zampt_core.toml on 2026-12-23. zampt_core has no layout key in signoff/zampt.toml yet, so the rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
 

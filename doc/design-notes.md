@@ -108,3 +108,7 @@ Two chains of nine sg13g2_dlygate4sd3_1 cells rippled through 72 stages at every
 ## The transient stalled at node vdd at a clock edge
 
 With a maximum step of 200 ns or more the channel stopped with 'timestep too small' at node vdd. In scratch decks outside the project this was a Newton failure, not a collapse of the truncation error: after a rejected step across a switching event every smaller retry failed, while a fresh short step at the same instant converged, and neither itl4, trtol, the decoupling model nor the solver changed it. A 10 mohm or 1 mohm supply resistor let the retries recover, while 0.1 to 10 ohm did not. The new clock generator still stalled exactly at period boundaries of any repeating clock source, which points at how ngspice places the repeated breakpoints, and a clock written out cycle by cycle ran through at all three corners. A bench with a 10 mohm supply, the written-out clock, reltol=2e-4 and a 1 us maximum step ran the 20-cycle channel in 85.7 to 89.9 CPU-seconds at typical on the worker's branch; it is not joined to the project's benches yet.
+
+## The layout script stopped without a word
+
+With the reworked switched network, which no longer uses p1b, `make layout` wrote no GDS and ended with status 0. KLayout ends a script quietly on `sys.exit`, so the script's own message about a port with no device was lost. The script now writes its message and ends the process with status 1, and a port that no device uses gets a labelled Metal4 stub.
