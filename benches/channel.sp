@@ -2,12 +2,17 @@
 
 .param clock_delay=20u ramp_time=10u
 .include $ROOT/benches/channel_fixture.spice
-* Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
+.option method=gear reltol=2e-4 rshunt=1e12
 
 .control
 save holdp holdn outp outn vcm smp clk vdd tk i(vsup) xhub.xdut.vhi xhub.xdut.vlo xhub.xdut.p1 xhub.xdut.p1b xhub.xdut.p1e xhub.xdut.p1eb xhub.xdut.p2 xhub.xdut.p2b
-tran 10n 1022u
+tran 10n 1022u 0 1u
+
+* cost of the run
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+rusage all
 meas tran vsupply find v(vdd) at=900u
 let half = vsupply/2
 

@@ -4,7 +4,8 @@
 
 * supply ramp, and the hub clock held low until clock_delay
 vsup sup 0 pwl(0 0 {ramp_time} {vdd})
-vclk clkd 0 pulse(0 {vdd} {clock_delay} 5n 5n 24.995u 50u)
+.include $ROOT/benches/clock_wave.spice
+xclocksource clkd hub_clock delay={clock_delay}
 xhub sup clkd vdd clk outp outn smp vcm holdp holdn hub_channel
 
 * bench temperature as a node

@@ -1,15 +1,15 @@
 * Zampt core closed-loop gain
 
 .param clock_delay=5u
-* supply from a 1 us ramp through 1 ohm, decoupled
+* supply from a 1 us ramp through 10 mohm, decoupled
 vsup sup 0 pwl(0 0 1u {vdd})
-rsup sup vdd 1
+rsup sup vdd 10m
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
 .include $ROOT/benches/bias_fixture.spice
 .include $ROOT/benches/clock_fixture.spice
-* Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
+.option method=gear reltol=2e-4 rshunt=1e12
 
 * floating input about 0.15 V: 55 mV, then 80 mV from 210 us, each side through 100 kohm onto 5 pF
 vinhi srchi 0 pwl(0 0.1775 210u 0.1775 210.1u 0.19)
@@ -23,7 +23,7 @@ xdut vdd 0 inhi inlo vcm iota outp outp outn outn sump sumn cmfb p1 p1b p1e p1eb
 
 .control
 save holdp holdn smp inhi inlo vdd
-tran 10n 360u
+tran 10n 360u 0 1u
 meas tran supply find v(vdd) at=100u
 let half = supply/2
 

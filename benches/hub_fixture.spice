@@ -3,9 +3,9 @@
 .include $ROOT/netlist/zampt_channel.spice
 .include $ROOT/benches/adc_fixture.spice
 
-* supply through 1 ohm onto 10 pF, clock through 1 kohm onto 100 fF of wiring
+* supply through 10 mohm onto 10 pF, clock through 1 kohm onto 100 fF of wiring
 .subckt hub_channel sup clkd vdd clk outp outn smp vcm holdp holdn
-rsup sup vdd 1
+rsup sup vdd 10m
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 rclk clkd clk 1k
 xclkwire clk 0 cparasitic C=100f

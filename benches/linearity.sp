@@ -5,8 +5,8 @@
 .param clock_delay=5u ramp_time=1u
 .csparam cycles=8
 .include $ROOT/benches/channel_fixture.spice
-* Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
+.option method=gear reltol=2e-4 rshunt=1e12
 
 .control
 save holdp holdn smp vdd
@@ -17,7 +17,7 @@ let settled = vector(7)
 let index = 0
 foreach temperature -20 -2.5 15 32.5 50 67.5 85
   option temp=$temperature
-  tran 10n $&tstop
+  tran 10n $&tstop 0 1u
 
   * held outputs after the ADC samples at the end of the last cycle, and one cycle before
   let t_smp_fall = 1e30

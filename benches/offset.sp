@@ -1,22 +1,22 @@
 * Zampt core residual offset
 
 .param clock_delay=5u
-* supply from a 1 us ramp through 1 ohm, decoupled
+* supply from a 1 us ramp through 10 mohm, decoupled
 vsup sup 0 pwl(0 0 1u {vdd})
-rsup sup vdd 1
+rsup sup vdd 10m
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
 .include $ROOT/benches/bias_fixture.spice
 .include $ROOT/benches/clock_fixture.spice
-* Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
+.option method=gear reltol=2e-4 rshunt=1e12
 
 * both inputs on the core's low node
 xdut vdd 0 vlo vlo vcm iota outp outp outn outn sump sumn cmfb p1 p1b p1e p1eb p2 p2b zampt_core
 
 .control
 save holdp holdn smp vdd
-tran 10n 260u
+tran 10n 260u 0 1u
 meas tran supply find v(vdd) at=100u
 let half = supply/2
 

@@ -3,8 +3,8 @@
 * The deck that includes this file sets case_clock (the case's first clock edge), case_high and
 * case_low (1 to start the case's outputs and summing nodes at that rail), each also as a .csparam.
 .include $ROOT/benches/hub_fixture.spice
-* Tight tolerances and a 1 Tohm shunt on every node keep gear from stalling on the clock edges (timestep too small).
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
+.option method=gear reltol=2e-4 rshunt=1e12
 
 * output forcing devices
 * They stand in for the charge that leakage leaves on the outputs before the clock runs. Both
@@ -20,9 +20,10 @@ xdnn outn pulldown 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
 vnormal supnormal 0 pwl(0 0 1u {vdd})
 vcase supcase 0 pwl(0 0 1u {vdd})
 
-* hub clocks, seven cycles each, the normal one from 5 us
-vclknormal clknormald 0 pulse(0 {vdd} 5u 5n 5n 24.995u 50u 7)
-vclkcase clkcased 0 pulse(0 {vdd} {case_clock} 5n 5n 24.995u 50u 7)
+* hub clocks, the normal one from 5 us
+.include $ROOT/benches/clock_wave.spice
+xclocknormal clknormald hub_clock delay=5u
+xclockcase clkcased hub_clock delay={case_clock}
 
 xnormal supnormal clknormald vddnormal clknormal outpnormal outnnormal smpnormal vcmnormal
 + holdpnormal holdnnormal hub_channel
@@ -46,8 +47,8 @@ rdncase dncased dncase 1k
 xfnormal vddnormal outpnormal outnnormal upnormal dnnormal hub_forcing
 xfcase vddcase outpcase outncase upcase dncase hub_forcing
 
-* Idle stretches need no 10 ns steps, and every clock edge is a breakpoint.
-.tran 10n {case_clock+310u} 0 100n
+* A 1 us maximum step between edges; every clock edge is a breakpoint.
+.tran 10n {case_clock+310u} 0 1u
 
 .control
 save holdpnormal holdnnormal holdpcase holdncase vcmnormal vcmcase smpnormal smpcase vddnormal
@@ -71,31 +72,40 @@ let early_case = 1e30
 let vocm_normal = 1e30
 let vocm_case = 1e30
 
-* start state of a rail case as the forcing devices let go
+* start state as the forcing devices let go, or as the late clock starts
 meas tran supply find v(vddnormal) at=24.9u
 if supply > 1e29
   echo "Error: no supply read"
   quit 1
 end
+let t_start = 24.9u
+if case_high + case_low = 0
+  let t_start = case_clock - 0.1u
+end
+meas tran start_outp find v(outpcase) at=t_start
+meas tran start_outn find v(outncase) at=t_start
+meas tran start_sump find v(xcase.xdut.sump) at=t_start
+meas tran start_sumn find v(xcase.xdut.sumn) at=t_start
+let starts = vector(4)
+let starts[0] = start_outp
+let starts[1] = start_outn
+let starts[2] = start_sump
+let starts[3] = start_sumn
+if vecmax(starts) > 1e29
+  echo "Error: no start state read"
+  quit 1
+end
+
+* distance of each node from its forced rail, or from the nearer rail for the late clock
+if case_high > 0
+  let starts = supply - starts
+end
+if case_high + case_low = 0
+  let starts = (supply - abs(2*starts - supply))/2
+end
+let start_off = vecmax(abs(starts))*1e3
+echo "start_off_mv = $&start_off"
 if case_high + case_low > 0
-  meas tran start_outp find v(outpcase) at=24.9u
-  meas tran start_outn find v(outncase) at=24.9u
-  meas tran start_sump find v(xcase.xdut.sump) at=24.9u
-  meas tran start_sumn find v(xcase.xdut.sumn) at=24.9u
-  let starts = vector(4)
-  let starts[0] = start_outp
-  let starts[1] = start_outn
-  let starts[2] = start_sump
-  let starts[3] = start_sumn
-  if vecmax(starts) > 1e29
-    echo "Error: no start state read"
-    quit 1
-  end
-  if case_high > 0
-    let starts = supply - starts
-  end
-  let start_off = vecmax(abs(starts))*1e3
-  echo "start_off_mv = $&start_off"
   if start_off > 50
     echo "Error: the case starts $&start_off mV off its rail"
     quit 1
