@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout channel test signoff crossings clean
+.PHONY: all deps netlists clock layout channel test signoff crossings clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# Write the hub clock out edge by edge
+clock:
+	tclsh scripts/clock_wave.tcl
 
 # Draw the core
 layout: netlists build/layout/zampt_core.gds

@@ -8,6 +8,9 @@ set period 50e-6
 set high 24.995e-6
 set edge 5e-9
 set path [file join [file dirname [info script]] .. benches clock_wave.spice]
+if {[llength $argv] > 0} {
+    set path [lindex $argv 0]
+}
 
 proc offset {seconds} {
     return [format "{delay+%.12g}" $seconds]
