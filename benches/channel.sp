@@ -78,18 +78,23 @@ echo "ptat_uv_per_k = $&vptat"
 let vocm = abs((hp + hn)/2 - vref)*1e3
 echo "vocm_error_mv = $&vocm"
 
+* common mode after the fifth cycle
+meas tran t_smp_fifth when v(smp)=half fall=1 td=250u
+let tfifth = t_smp_fifth + 200n
+meas tran hp_fifth find v(holdp) at=tfifth
+meas tran hn_fifth find v(holdn) at=tfifth
+meas tran vref_fifth find v(vcm) at=tfifth
+let vocm_fifth = abs((hp_fifth + hn_fifth)/2 - vref_fifth)*1e3
+echo "vocm_fifth_mv = $&vocm_fifth"
+
 * supply current over ten whole cycles
 meas tran isup avg i(vsup) from=520u to=1020u
 let idd = -isup*1e6
 echo "idd_ua = $&idd"
 
-* kick on vhi - vlo when p1e opens, against late phase 2 before it
+* core voltage late in phase 2
 let core_dv = v(xhub.xdut.vhi) - v(xhub.xdut.vlo)
-let t_p1e_off = t_clk_fall + p1e_off
-meas tran dv_open find core_dv at=t_p1e_off
 meas tran dv_late find core_dv at=tstart
-let kick = abs(dv_open - dv_late)*1e6
-echo "kick_uv = $&kick"
 let dvmv = dv_late*1e3
 echo "core_dv_mv = $&dvmv"
 .endc

@@ -1,9 +1,8 @@
 * Zampt channel settled at seven temperatures
 
-* Each temperature starts from a 1 us supply ramp and is read after the cycles set here. Eight cycles
-* keep the seven transients within the run's time limit; settle_c shows what that leaves unsettled.
+* Each temperature starts from a 1 us supply ramp and is read after 20 cycles, as the channel bench is.
 .param clock_delay=5u ramp_time=1u
-.csparam cycles=8
+.csparam cycles=20
 .include $ROOT/benches/channel_fixture.spice
 * Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
 .option method=gear reltol=2e-4 rshunt=1e12

@@ -1,8 +1,8 @@
 * Zampt core residual offset
 
-.param clock_delay=5u
-* supply from a 1 us ramp through 10 mohm, decoupled
-vsup sup 0 pwl(0 0 1u {vdd})
+.param clock_delay=20u
+* supply from a 10 us ramp through 10 mohm, decoupled
+vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 10m
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
@@ -16,12 +16,12 @@ xdut vdd 0 vlo vlo vcm iota outp outp outn outn sump sumn cmfb p1 p1b p1e p1eb p
 
 .control
 save holdp holdn smp vdd
-tran 10n 260u 0 1u
+tran 10n 275u 0 1u
 meas tran supply find v(vdd) at=100u
 let half = supply/2
 
 * output held by the ADC after the fifth cycle, referred to the input
-meas tran tsample when v(smp)=half fall=1 td=230u
+meas tran tsample when v(smp)=half fall=1 td=245u
 let tread = tsample + 200n
 let held = v(holdp) - v(holdn)
 meas tran out find held at=tread

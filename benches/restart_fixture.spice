@@ -48,7 +48,7 @@ xfnormal vddnormal outpnormal outnnormal upnormal dnnormal hub_forcing
 xfcase vddcase outpcase outncase upcase dncase hub_forcing
 
 * A 1 us maximum step between edges; every clock edge is a breakpoint.
-.tran 10n {case_clock+310u} 0 1u
+.tran 10n {case_clock+1010u} 0 1u
 
 .control
 save holdpnormal holdnnormal holdpcase holdncase vcmnormal vcmcase smpnormal smpcase vddnormal
@@ -112,12 +112,12 @@ if case_high + case_low > 0
   end
 end
 
-* sampling edges after the fifth and sixth cycle of each channel
+* sampling edges after the 19th and 20th cycle of each channel
 let half = supply/2
-let case_read = case_clock + 275u
-let case_early = case_clock + 225u
-meas tran t_normal when v(smpnormal)=half fall=1 td=280u
-meas tran t_normal_early when v(smpnormal)=half fall=1 td=230u
+let case_read = case_clock + 975u
+let case_early = case_clock + 925u
+meas tran t_normal when v(smpnormal)=half fall=1 td=980u
+meas tran t_normal_early when v(smpnormal)=half fall=1 td=930u
 meas tran t_case when v(smpcase)=half fall=1 td=case_read
 meas tran t_case_early when v(smpcase)=half fall=1 td=case_early
 let times = vector(4)

@@ -107,8 +107,41 @@ Two chains of nine sg13g2_dlygate4sd3_1 cells rippled through 72 stages at every
 
 ## The transient stalled at node vdd at a clock edge
 
-With a maximum step of 200 ns or more the channel stopped with 'timestep too small' at node vdd. In scratch decks outside the project this was a Newton failure, not a collapse of the truncation error: after a rejected step across a switching event every smaller retry failed, while a fresh short step at the same instant converged, and neither itl4, trtol, the decoupling model nor the solver changed it. A 10 mohm or 1 mohm supply resistor let the retries recover, while 0.1 to 10 ohm did not. The new clock generator still stalled exactly at period boundaries of any repeating clock source, which points at how ngspice places the repeated breakpoints, and a clock written out cycle by cycle ran through at all three corners. A bench with a 10 mohm supply, the written-out clock, reltol=2e-4 and a 1 us maximum step ran the 20-cycle channel in 85.7 to 89.9 CPU-seconds at typical on the worker's branch; it is not joined to the project's benches yet.
+With a maximum step of 200 ns or more the channel stopped with 'timestep too small' at node vdd. In scratch decks outside the project this was a Newton failure, not a collapse of the truncation error: after a rejected step across a switching event every smaller retry failed, while a fresh short step at the same instant converged, and neither itl4, trtol, the decoupling model nor the solver changed it. A 10 mohm or 1 mohm supply resistor let the retries recover, while 0.1 to 10 ohm did not. The new clock generator still stalled exactly at period boundaries of any repeating clock source, which points at how ngspice places the repeated breakpoints, and a clock written out cycle by cycle ran through at all three corners. The benches now run with a 10 mohm supply, the clock written out by scripts/clock_wave.tcl, reltol=2e-4 and a 1 us maximum step (next note).
 
 ## The layout script stopped without a word
 
 With the reworked switched network, which no longer uses p1b, `make layout` wrote no GDS and ended with status 0. KLayout ends a script quietly on `sys.exit`, so the script's own message about a port with no device was lost. The script now writes its message and ends the process with status 1, and a port that no device uses gets a labelled Metal4 stub.
+
+## The faster bench setting against the tight one
+
+The tight setting was reltol=1e-4, abstol=1e-12, vntol=1e-6 and chgtol=1e-16 with a 1 ohm supply, a pulse clock and the default maximum step. The fast setting is reltol=2e-4 with the default abstol, vntol and chgtol, a 10 mohm supply, the written-out clock and a 1 us maximum step. Each bench ran once with each setting at typical on the schematic (`signoff sim signoff/zampt.toml BENCH --corner typical`, 2026-12-23), and a figure that moved by more than a tenth of its limit had to keep a tighter setting.
+
+| Bench | Figure | Tight | Fast | Difference | Tenth of the limit |
+|---|---|---|---|---|---|
+| channel | vout_mv | 445.555 | 445.562 | 0.007 mV | 12 mV of the range |
+| channel | ptat_uv_per_k | 1484.44 | 1484.46 | 0.02 uV/K | 50 uV/K of the range |
+| channel | vocm_error_mv | 4.579 | 4.294 | 0.29 mV | 3 mV |
+| channel | idd_ua | 3.7666 | 3.7705 | 0.004 uA | 1 uA |
+| channel | gap_ns | 4.165 | 4.145 | 0.020 ns | 0.2 ns |
+| channel | smp_lead_ns | 4.229 | 4.221 | 0.008 ns | 0.2 ns |
+| channel | settle_c | 6e-14 | 0.0011 | 0.0011 C | 0.005 C |
+| channel | kick_uv | 117.76 | 112.86 | 4.9 uV | 1 uV |
+| kick | kick_uv | 121.83 | 122.57 with chgtol=1e-16 | 0.74 uV | 1 uV |
+| gain | error_pct | 0.00009 | 0.00091 | 0.0008 % | 0.1 % |
+| offset | residual_mv, largest of 20 samples | 0.0647 | 0.0649 (19 samples) | 0.0002 mV | 0.03 mV |
+| restart_high | output_error_mv | 0.0088 | 0.0091 | 0.0003 mV | 0.014 mV |
+| restart_high | vocm_error_mv | 47.69 | 47.23 | 0.46 mV | 3 mV |
+| restart_high | start_off_mv | 6.142 | 6.087 | 0.055 mV | 5 mV |
+| restart_low | output_error_mv | 0.0002 | 0.0000 | 0.0002 mV | 0.014 mV |
+| restart_low | vocm_error_mv | 19.91 | 19.61 | 0.30 mV | 3 mV |
+| restart_late | output_error_mv | 0.0005 | 0.0001 | 0.0004 mV | 0.014 mV |
+| restart_late | vocm_error_mv | 24.11 | 23.90 | 0.21 mV | 3 mV |
+
+Only the kick moved by more than a tenth of its limit. It is a charge of a few fC against the core's decoupling, the size of the default charge tolerance of 10 fC. The kick is now read by a bench of its own (benches/kick.sp, six cycles, read at the fifth), which keeps chgtol=1e-16 with the rest of the fast setting and agrees with the tight setting within 0.74 uV; the kick read at the fifth cycle is 4 uV above the channel's at the 19th with the same setting, because the core voltage still drifts by that much over the 27 us it compares. The restart figures above were read after the sixth cycle, before the restart decks read after the 20th.
+
+The costs at typical, with other runs on the machine: the channel fell from 16 min 40 s of CPU time to 70.9 s (7704 time points, 2426 rejected), the gain bench from 6 min 22 s to 1 min 7 s, the kick bench from 118 s (37072 time points) to 39 s (6622), and the 20 offset samples from about 91 CPU-minutes to about 9.
+
+## The written-out clock first had repeated times
+
+The first clock_wave.tcl wrote the PWL times with `%.6g`, which rounds 1.000005e-3 and 1.00001e-3 to the same value. ngspice then took points out of order late in the wave, and the channel bench's smp fall time came out negative. Times are written with `%.12g`, and a test checks that they rise strictly.
