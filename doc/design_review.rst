@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Where a cover is not built yet, its row stands in the pending list of the sign-off.
+The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Faults 19 to 29 come from a review of the first cut's netlists and runs and of the plan changed after it, and 30 to 36 from a review of the second step's first landing. Where a fix or a cover is not built yet, or a row is still missed, its row stands in the pending list of the sign-off with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,93 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - Passes a broken layout
      - With the drawing, a locked zampt_core limits file of kind analog and its own configuration, and the core's layout key in the channel configuration.
      - drc, lvs and pex checks of that configuration (not built yet, pending row drawn_core)
+   * - 19
+     - Every transient cost about 15 CPU-seconds a clock edge, so the settled channel took 14 min 33 s against 90 s and CI 52 to 60 minutes against 30. With 5 ns edges and a larger maximum step the run stopped at node vdd with 'timestep too small'.
+     - Misses the CI time
+     - RC ramp delays in the clock generator instead of two chains of nine delay cells, a 10 mohm supply, the hub clock written out edge by edge, reltol 2e-4 and a 1 us maximum step. The channel prints its count of time points.
+     - channel ``timepoints``; the README's run table
+   * - 20
+     - The linearity bench read each temperature after 8 cycles, where the output at fast_hot is still 3.2 mV low and moves 1.75 mV over the cycle.
+     - Misses linearity at fast_hot
+     - The channel, linearity and restart benches read after 20 cycles, and every settled bench prints settle_c, its output's movement over the last cycle in degrees.
+     - Rows channel_settling and linearity_settling; ``settle_c`` of the gain, offset and restart benches
+   * - 21
+     - At fast_hot the output common mode settles to 52.6 mV low at about 30 % a cycle, so the low output nears vss and the gain error is 4.47 %.
+     - Misses gain_error, linearity, output_common_mode
+     - The common mode within 30 mV of vcm by the fifth cycle, cmref tracking the output stage, and the output sinks in saturation at the largest output.
+     - Rows gain_error, linearity, output_common_mode and common_mode_power_up at fast_hot; rows restart_*_common_mode
+   * - 22
+     - The core pair at 1.5/0.3 um gives 66 uV of flicker noise in 0.1 to 50 Hz, against 12 uV budgeted for the core.
+     - Misses the noise row
+     - A pair of about 30 um2 a device, with the mirror units at least as large.
+     - Row noise, with the pair's and the mirror's parts printed
+   * - 23
+     - The OTA's noise frozen on the capacitors when p1e opens gives 33 uV, set by Cc and not by the total summing-node capacitance.
+     - Misses the noise row
+     - The phase-1 term budgeted at 10 uV, from a narrower phase-1 bandwidth or a larger Cc.
+     - Row noise, with the phase-1 part printed
+   * - 24
+     - Only 100 to 250 Mohm triode devices set the OTA's first-stage common mode, so gmin stepping folds and the loop benches need nodesets on 29 nets inside zampt_core.
+     - Blocks the extracted loop benches
+     - A path for that node that converges from the ports, and nodesets on zampt_core's ports only.
+     - ota_loop and noise, row loop_operating_point
+   * - 25
+     - The sampling kick is 117 uV against 10 uV, the bandwidth 0.75 MHz at slow_cold against 0.8 MHz, and the loop bench's operating point 2.69 mV off at fast_hot against 2 mV.
+     - Degrades accuracy and settling
+     - Met, or three recorded attempts with the best figure pending. The kick is read by its own bench with a 0.1 fC charge tolerance.
+     - Rows sampling_kick, ota_bandwidth and loop_operating_point
+   * - 26
+     - M1 runs at one eighth of M2's density, and a long pair with its source at vss cannot stay above its own current at VGS = 0 at fast_hot.
+     - Blocks the channel at fast_hot
+     - A pair sized from that bound with its common source lifted above vss, and vlo held 50 mV or more above vss.
+     - startup ``vds_min_ut`` and ``vlo_min_mv`` at every corner; rows linearity and output_ptat
+   * - 27
+     - Thirty times the pair's area alone fills the core's 12 uV line, and the 0.49 pF decoupling and 4 um2 mirror units bring the core to 16.9 uV.
+     - Misses the noise row
+     - The pair's flicker at 8 uV (about 30 um2 a device), each mirror unit at least the pair device's area, the decoupling near 2 pF.
+     - Row noise, with the pair's and the mirror's parts printed
+   * - 28
+     - A larger Cc with a wider pair lowers the feedback factor and cannot bring the phase-1 term under about 13 uV, while the OTA draws twice its line.
+     - Misses noise and phase-2 settling
+     - Compensation added in phase 1 alone, or gm1 from a shorter, wider pair that keeps its gate area, with the feedback factor carried through.
+     - Row noise (phase-1 part), rows phase_margin, phase_margin_autozero and gain_error, ota_loop ``ugb_mhz``
+   * - 29
+     - The four restart cases ran in one deck on one core, 28 to 39 CPU-minutes, the critical path of CI.
+     - Misses the CI time
+     - One deck a case beside its own normal start, run in parallel on the fast bench setting.
+     - The README's run table and the CI time
+   * - 30
+     - The drawn core's configuration refuses LVS on the leaves' cparasitic wire loads, and its gain row fails because the deck instantiates undrawn listed cells.
+     - Blocks the extracted core
+     - The drawn leaves lose their wire loads, and the drawn core's configuration lists only its own leaves, with the undrawn neighbours included as the deck's fixture.
+     - lvs, pex and spec checks and the layout fault of the drawn core's configuration
+   * - 31
+     - The summing nodes' tracks run on to their spines through five channels, about 180 fF each to vss, which lowers the feedback factor by about 13 %.
+     - Misses noise, slows phase-2 settling
+     - The summing nodes' tracks end at their last pin and join on a short spine beside the unit array.
+     - noise ``beta`` and phase-1 part, ota_loop ``ugb_mhz`` on the extracted core
+   * - 32
+     - The loop fixture sets nodesets on 29 nets inside zampt_core by schematic path, which a flat extraction does not keep.
+     - Blocks the margin rows on the extracted core
+     - Finding 24's DC path, and nodesets on zampt_core's ports alone.
+     - ota_loop and noise on the extracted core, row loop_operating_point
+   * - 33
+     - With the clock held low for 1 ms the held nodes leak only a few mV at typical, so the late case meets its first phase 1 as a normal start does and two rows cannot fail.
+     - Two rows cannot fail
+     - The late case prints its start state, its distance from the nearer rail, and runs at every corner. At fast_hot it starts 37 mV from vss, and row restart_late_start judges it there.
+     - restart_late ``start_off_mv``, row restart_late_start
+   * - 34
+     - The fast bench setting was not shown to keep the small figures, whose limits sit near 2e-4 of the node voltages.
+     - Degrades accuracy
+     - Every figure of the channel, gain, offset and restart benches was run with both settings at typical. Only the kick moved by more than a tenth of its limit, and it keeps a 0.1 fC charge tolerance on its own bench.
+     - The comparison table in the design notes
+   * - 35
+     - From a start at vdd at slow_cold the channel latches with both outputs near 96 mV and the output drivers off.
+     - Blocks the channel
+     - A common-mode loop with no second stable state from either rail, and the restart rows at all three corners in CI, read after 20 cycles.
+     - Rows restart_late_*, restart_high_* and restart_low_* at typical, slow_cold and fast_hot
+   * - 36
+     - At ff, 1.08 V and 85 C the loop bench solves phase 2 36 mV off the settled transient and judges a wrong state.
+     - Wrong circuit judged
+     - Finding 24's DC path and the common-mode repairs of finding 21.
+     - ota_loop ``op_error_mv`` at every corner, and the crossings in doc/crossings.md
