@@ -27,7 +27,7 @@ iinj 0 vbpi dc 0 ac 0
 
 * start the operating point near the running state, since the zero-current state is also a solution.
 * The guesses follow vdd because the three corners differ mainly with it.
-.nodeset v(vcm)=0.45 v(iota)={vdd-0.45} v(xb.ni)=0.4 v(xb.vd)=0.2 v(xb.r1)=0.37 v(xb.r2)=0.28 v(vbp)={0.79+1.4*(vdd-1.2)} v(vlo)={0.22-0.83*(vdd-1.2)} v(vhi)={0.295-0.83*(vdd-1.2)} v(xp.d1)={0.45} v(xp.d2)={0.45} v(xp.n1)={0.264-0.95*(vdd-1.2)} v(xp.b)={0.269-0.9*(vdd-1.2)} v(xp.g)={0.515-1.4*(vdd-1.2)} v(xp.y)={vdd} v(xp.sd1)={0.8*vdd} v(xp.sd2)={0.6*vdd} v(xp.sd3)={0.4*vdd} v(xp.sd4)={0.2*vdd}
+.nodeset v(vcm)=0.45 v(iota)={vdd-0.45} v(xb.ni)=0.4 v(xb.vd)=0.2 v(xb.r1)=0.37 v(xb.r2)=0.28 v(vbp)={0.79+1.4*(vdd-1.2)} v(vlo)={0.31-0.17*(vdd-1.2)} v(vhi)={0.375-0.2*(vdd-1.2)} v(xp.src)={0.255+0.43*(vdd-1.2)} v(xp.d1)={0.56} v(xp.d2)={0.56} v(xp.b)={0.26+0.43*(vdd-1.2)} v(xp.g)={0.53} v(xp.y)={vdd} v(xp.sd1)={0.8*vdd} v(xp.sd2)={0.6*vdd} v(xp.sd3)={0.4*vdd} v(xp.sd4)={0.2*vdd}
 .option method=gear reltol=1e-4
 
 .control

@@ -64,7 +64,7 @@ vdcn dcn outn dc 0
 + v(outp)={start1} v(outn)={start2} v(fbp)={start3} v(fbn)={start4} v(sump)={start5} v(sumn)={start6} v(cmfb)={start7}
 + v(vcm)={start8} v(iota)={start9} v(vhi)={start10} v(vlo)={start11} v(vbp)={start12} v(holdp)={start13}
 + v(holdn)={start14} v(xptat.b)={start15} v(xptat.d1)={start16} v(xptat.d2)={start17} v(xptat.g)={start18}
-+ v(xptat.n1)={start19} v(xptat.sd1)={start20} v(xptat.sd2)={start21} v(xptat.sd3)={start22} v(xptat.sd4)={start23}
++ v(xptat.src)={start19} v(xptat.sd1)={start20} v(xptat.sd2)={start21} v(xptat.sd3)={start22} v(xptat.sd4)={start23}
 + v(xptat.y)={start24} v(xbias.ni)={start25} v(xbias.r1)={start26} v(xbias.r2)={start27} v(xbias.vd)={start28}
 + v(xdut.cmref)={start29} v(xdut.xota.ad)={start30} v(xdut.xota.atail)={start31} v(xdut.xota.fn)={start32}
 + v(xdut.xota.fp)={start33} v(xdut.xota.g)={start34} v(xdut.xota.grep)={start35} v(xdut.xota.kx)={start36}
@@ -77,7 +77,7 @@ vdcn dcn outn dc 0
 .endif
 .control
 set start_nets = ( outp outn fbp fbn sump sumn cmfb vcm iota vhi vlo vbp holdp holdn
-+ xptat.b xptat.d1 xptat.d2 xptat.g xptat.n1 xptat.sd1 xptat.sd2 xptat.sd3 xptat.sd4 xptat.y
++ xptat.b xptat.d1 xptat.d2 xptat.g xptat.src xptat.sd1 xptat.sd2 xptat.sd3 xptat.sd4 xptat.y
 + xbias.ni xbias.r1 xbias.r2 xbias.vd
 + xdut.cmref
 + xdut.xota.ad xdut.xota.atail xdut.xota.fn xdut.xota.fp xdut.xota.g xdut.xota.grep xdut.xota.kx

@@ -58,7 +58,7 @@ but ut 0 v=8.617333e-5*(temper+273.15)
 
 .control
 save v(vddf) v(vdds) i(vpf) i(vps) i(vbf) i(vbs) i(vif) i(vis) v(vhif) v(vlof) v(vcmf) v(vhis) v(vlos) v(vcms)
-save v(xpf.d1) v(xpf.d2) v(xps.d1) v(xps.d2) v(ut)
+save v(xpf.d1) v(xpf.d2) v(xps.d1) v(xps.d2) v(xpf.src) v(xps.src) v(ut)
 save @n.xpf.xmj.nsg13_lv_pmos[ids] @n.xps.xmj.nsg13_lv_pmos[ids] @n.xpf.xmj.nsg13_lv_pmos[idb] @n.xps.xmj.nsg13_lv_pmos[idb]
 save @n.xpf.xmj.nsg13_lv_pmos[igd] @n.xps.xmj.nsg13_lv_pmos[igd]
 run
@@ -76,14 +76,19 @@ let outs=abs(ips-ips_end) gt 0.05*ips_end
 let fast_us=vecmax(outf*time)*1e6
 let slow_us=vecmax(outs*time)*1e6
 
-* lowest core drain in UT once started, over both ramps
+* lowest drain-source voltage of the core pair in UT once started, over both ramps
 let tf=fast_us*1e-6
 let ts=slow_us*1e-6
 let onf=time gt tf
 let ons=time gt ts
-let vdf=min(v(xpf.d1),v(xpf.d2))/v(ut)
-let vds=min(v(xps.d1),v(xps.d2))/v(ut)
+let vdf=(min(v(xpf.d1),v(xpf.d2))-v(xpf.src))/v(ut)
+let vds=(min(v(xps.d1),v(xps.d2))-v(xps.src))/v(ut)
 let vds_min_ut=min(vecmin(vdf+1e3*(1-onf)),vecmin(vds+1e3*(1-ons)))
+
+* lowest gate voltage of M1 above vss once started, over both ramps
+let vlf=v(vlof)*1e3
+let vls=v(vlos)*1e3
+let vlo_min_mv=min(vecmin(vlf+1e6*(1-onf)),vecmin(vls+1e6*(1-ons)))
 
 * injector current left in the core once started: channel, drain junction and gate parts
 let jf=abs(@n.xpf.xmj.nsg13_lv_pmos[ids])+abs(@n.xpf.xmj.nsg13_lv_pmos[idb])+abs(@n.xpf.xmj.nsg13_lv_pmos[igd])
@@ -112,6 +117,7 @@ echo "fast_us = $&fast_us"
 echo "slow_us = $&slow_us"
 echo "residual_na = $&residual_na"
 echo "vds_min_ut = $&vds_min_ut"
+echo "vlo_min_mv = $&vlo_min_mv"
 echo "dv_mv = $&dv_mv"
 echo "dv_fast_mv = $&dv_fast_mv"
 echo "idd_ptat_ua = $&idd_ptat_ua"
