@@ -102,13 +102,13 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l62 lab=vlo}
 C {lab_pin.sym} 1220 -370 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 -400 0 0 {name=l64 lab=vss}
 T {sets vlo near 0.3 V, src one VGS of M1 below it} 1245 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=ML l=36u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=ML l=38u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l65 lab=src}
 C {lab_pin.sym} 1580 -400 0 0 {name=l66 lab=d1}
 C {lab_pin.sym} 1620 -370 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1620 -400 0 0 {name=l68 lab=vss}
 T {ten MB fingers for the 10 units into src} 1645 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB l=36u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB l=38u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l69 lab=b}
 C {lab_pin.sym} 1980 -400 0 0 {name=l70 lab=d2}
 C {lab_pin.sym} 2020 -370 0 0 {name=l71 lab=vss}
@@ -127,88 +127,92 @@ C {lab_pin.sym} 2820 -370 0 0 {name=l79 lab=src}
 C {lab_pin.sym} 2820 -400 0 0 {name=l80 lab=vss}
 T {matches MKB} 2845 -445 0 0 0.2 0.2 {}
 T {compensation and decoupling} 0 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CF0 model=cap_cmim w=36.3e-6 l=36.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CF0 model=cap_cmim w=62.9e-6 l=62.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l81 lab=vhi}
 C {lab_pin.sym} 0 390 0 0 {name=l82 lab=vlo}
-T {2 pF across the core, takes the sampling kick} 45 350 0 0 0.2 0.2 {}
+T {6 pF across the core, takes the sampling kick and the p1e edge} 45 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 360 0 0 {name=CT model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 330 0 0 {name=l83 lab=vlo}
+C {lab_pin.sym} 1100 390 0 0 {name=l84 lab=vss}
+T {29 fF, matches the load that vhi sees through CC0 and d2} 1145 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 360 0 0 {name=CC0 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 330 0 0 {name=l83 lab=d2}
-C {lab_pin.sym} 400 390 0 0 {name=l84 lab=vhi}
+C {lab_pin.sym} 400 330 0 0 {name=l85 lab=d2}
+C {lab_pin.sym} 400 390 0 0 {name=l86 lab=vhi}
 T {Miller across M2, 3.9 pF in all} 445 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 360 0 0 {name=CC1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 330 0 0 {name=l85 lab=d2}
-C {lab_pin.sym} 700 390 0 0 {name=l86 lab=vhi}
+C {lab_pin.sym} 700 330 0 0 {name=l87 lab=d2}
+C {lab_pin.sym} 700 390 0 0 {name=l88 lab=vhi}
 C {sg13g2_pr/cap_cmim.sym} 1400 360 0 0 {name=CB model=cap_cmim w=36.3e-6 l=36.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 330 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1400 390 0 0 {name=l88 lab=vbp}
+C {lab_pin.sym} 1400 330 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1400 390 0 0 {name=l90 lab=vbp}
 T {2 pF on vbp for the vbp loop gain margin} 1445 350 0 0 0.2 0.2 {}
 T {start-up} 0 580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=PS l=11u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 730 0 0 {name=l89 lab=y}
-C {lab_pin.sym} -20 700 0 0 {name=l90 lab=vbpi}
-C {lab_pin.sym} 20 670 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 20 700 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 20 730 0 0 {name=l91 lab=y}
+C {lab_pin.sym} -20 700 0 0 {name=l92 lab=vbpi}
+C {lab_pin.sym} 20 670 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 20 700 0 0 {name=l94 lab=vdd}
 T {quarter unit sense leg} 45 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=ND0 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l93 lab=y}
-C {lab_pin.sym} 380 700 0 0 {name=l94 lab=y}
-C {lab_pin.sym} 420 730 0 0 {name=l95 lab=sd1}
-C {lab_pin.sym} 420 700 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 420 670 0 0 {name=l95 lab=y}
+C {lab_pin.sym} 380 700 0 0 {name=l96 lab=y}
+C {lab_pin.sym} 420 730 0 0 {name=l97 lab=sd1}
+C {lab_pin.sym} 420 700 0 0 {name=l98 lab=vss}
 T {five diodes lift y above vbp once running} 445 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 700 0 0 {name=ND1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 670 0 0 {name=l97 lab=sd1}
-C {lab_pin.sym} 640 700 0 0 {name=l98 lab=sd1}
-C {lab_pin.sym} 680 730 0 0 {name=l99 lab=sd2}
-C {lab_pin.sym} 680 700 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 680 670 0 0 {name=l99 lab=sd1}
+C {lab_pin.sym} 640 700 0 0 {name=l100 lab=sd1}
+C {lab_pin.sym} 680 730 0 0 {name=l101 lab=sd2}
+C {lab_pin.sym} 680 700 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 700 0 0 {name=ND2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 670 0 0 {name=l101 lab=sd2}
-C {lab_pin.sym} 900 700 0 0 {name=l102 lab=sd2}
-C {lab_pin.sym} 940 730 0 0 {name=l103 lab=sd3}
-C {lab_pin.sym} 940 700 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 940 670 0 0 {name=l103 lab=sd2}
+C {lab_pin.sym} 900 700 0 0 {name=l104 lab=sd2}
+C {lab_pin.sym} 940 730 0 0 {name=l105 lab=sd3}
+C {lab_pin.sym} 940 700 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 700 0 0 {name=ND3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 670 0 0 {name=l105 lab=sd3}
-C {lab_pin.sym} 1160 700 0 0 {name=l106 lab=sd3}
-C {lab_pin.sym} 1200 730 0 0 {name=l107 lab=sd4}
-C {lab_pin.sym} 1200 700 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 1200 670 0 0 {name=l107 lab=sd3}
+C {lab_pin.sym} 1160 700 0 0 {name=l108 lab=sd3}
+C {lab_pin.sym} 1200 730 0 0 {name=l109 lab=sd4}
+C {lab_pin.sym} 1200 700 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 0 {name=ND4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 670 0 0 {name=l109 lab=sd4}
-C {lab_pin.sym} 1420 700 0 0 {name=l110 lab=sd4}
-C {lab_pin.sym} 1460 730 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1460 700 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 1460 670 0 0 {name=l111 lab=sd4}
+C {lab_pin.sym} 1420 700 0 0 {name=l112 lab=sd4}
+C {lab_pin.sym} 1460 730 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1460 700 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MJ l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 730 0 0 {name=l113 lab=d2}
-C {lab_pin.sym} 1780 700 0 0 {name=l114 lab=y}
-C {lab_pin.sym} 1820 670 0 0 {name=l115 lab=vbp}
-C {lab_pin.sym} 1820 700 0 0 {name=l116 lab=vbp}
+C {lab_pin.sym} 1820 730 0 0 {name=l115 lab=d2}
+C {lab_pin.sym} 1780 700 0 0 {name=l116 lab=y}
+C {lab_pin.sym} 1820 670 0 0 {name=l117 lab=vbp}
+C {lab_pin.sym} 1820 700 0 0 {name=l118 lab=vbp}
 T {off by VSG < 0 once running; well on vbp lowers VT for the dead state} 1845 655 0 0 0.2 0.2 {}
 T {wire loads} 0 960 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1080 0 0 {name=CW0 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1050 0 0 {name=l117 lab=d1}
-C {lab_pin.sym} 0 1110 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 0 1050 0 0 {name=l119 lab=d1}
+C {lab_pin.sym} 0 1110 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 1080 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 1050 0 0 {name=l119 lab=d2}
-C {lab_pin.sym} 150 1110 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 150 1050 0 0 {name=l121 lab=d2}
+C {lab_pin.sym} 150 1110 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 1080 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1050 0 0 {name=l121 lab=vhi}
-C {lab_pin.sym} 300 1110 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 300 1050 0 0 {name=l123 lab=vhi}
+C {lab_pin.sym} 300 1110 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 1080 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 1050 0 0 {name=l123 lab=vlo}
-C {lab_pin.sym} 450 1110 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 450 1050 0 0 {name=l125 lab=vlo}
+C {lab_pin.sym} 450 1110 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1080 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 1050 0 0 {name=l125 lab=vbp}
-C {lab_pin.sym} 600 1110 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 600 1050 0 0 {name=l127 lab=vbp}
+C {lab_pin.sym} 600 1110 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 1080 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 750 1050 0 0 {name=l127 lab=vbpi}
-C {lab_pin.sym} 750 1110 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 750 1050 0 0 {name=l129 lab=vbpi}
+C {lab_pin.sym} 750 1110 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 1080 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 1050 0 0 {name=l129 lab=src}
-C {lab_pin.sym} 900 1110 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 900 1050 0 0 {name=l131 lab=src}
+C {lab_pin.sym} 900 1110 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1050 1080 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1050 1050 0 0 {name=l131 lab=g}
-C {lab_pin.sym} 1050 1110 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 1050 1050 0 0 {name=l133 lab=g}
+C {lab_pin.sym} 1050 1110 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 1080 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 1050 0 0 {name=l133 lab=b}
-C {lab_pin.sym} 1200 1110 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1200 1050 0 0 {name=l135 lab=b}
+C {lab_pin.sym} 1200 1110 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1350 1080 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1350 1050 0 0 {name=l135 lab=y}
-C {lab_pin.sym} 1350 1110 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 1350 1050 0 0 {name=l137 lab=y}
+C {lab_pin.sym} 1350 1110 0 0 {name=l138 lab=vss}

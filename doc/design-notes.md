@@ -112,3 +112,15 @@ With a maximum step of 200 ns or more the channel stopped with 'timestep too sma
 ## The layout script stopped without a word
 
 With the reworked switched network, which no longer uses p1b, `make layout` wrote no GDS and ended with status 0. KLayout ends a script quietly on `sys.exit`, so the script's own message about a port with no device was lost. The script now writes its message and ends the process with status 1, and a port that no device uses gets a labelled Metal4 stub.
+
+## A resistive source lift made the PTAT loop follow its own current
+
+The pair at 36/1 um needs its common source about 0.25 V above vss, so that M1 can sit below its source at fast_hot while vlo stays above vss. A triode NMOS under the common source gives that level, but its voltage is nine times the unit current times its resistance, so the whole core (src, vhi and vlo) moved with the current level. In scratch decks outside the project the vbp loop then had no phase margin at any Miller value. A diode-connected NMOS in its place held src firmly but rose to 0.31 V at slow_cold, which took the overdrive from MR and halved the core current there. The level now comes from a diode MD that sets vlo, and the loop on d1 drives src through ML, ten fingers of MB's geometry. The vlo sink, its diode and MA are gone. The core_loop bench gives 68.9, 66.9 and 71.5 degrees at typical, slow_cold and fast_hot.
+
+## The core drains split with the half units
+
+With PK and PD at half a unit and ML drawn as one wide device, d1 and d2 differed by up to 54 mV at slow_cold, because the narrow half units and the 0.15 um MB did not scale with ML. PK and PD are now whole units, so ML carries exactly ten of MB's current at MB's finger width, and the drains match within 5 mV at every corner.
+
+## The sampling kick came from the p1e edge
+
+With 2 pF across the core the channel bench gave 44.5 uV of kick at typical, while vhi - vlo had recovered from the phase-1 kick to within 1.5 uV before p1e began to fall. The rest is the p1e edge itself: the auto-zero switches move the summing nodes by about 14 mV in common and 1.3 mV apart for a fraction of a nanosecond, and Cs carries this onto vhi and vlo, where vhi's extra 29 fF to ground (through CC0 and d2) turns the common part into a difference. More capacitance across the core lowers both parts, but R_MR times that capacitance must stay short for the phase-1 kick to recover: 8 pF left 16 uV unrecovered at fast_hot. The core now has 6 pF across vhi and vlo and a 29 fF cap from vlo to vss that balances the two nodes, and ML and MB are 38 um long for drain headroom. The channel bench gives 9.25 uV at typical and 0.95 uV at fast_hot. At slow_cold it gives 39.5 uV, because the phase-1 kick has not settled when p1e opens. That corner is still open.
