@@ -1,9 +1,11 @@
 * Zampt core closed-loop gain, shared deck body
 
 .param clock_delay=20u
-* supply from a 10 us ramp through 10 mohm, decoupled
+* supply from a 10 us ramp, decoupled
+* The supply drives vdd straight, because a 10 mohm or 1 mohm series resistor still stalled gear in the ramp
+* (timestep too small at node vdd) at slow_cold in some mismatch samples.
 vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 10m
+vsense sup vdd 0
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
 .include $ROOT/benches/bias_fixture.spice

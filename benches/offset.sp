@@ -1,22 +1,26 @@
 * Zampt core residual offset
 
 .param clock_delay=20u
-* supply from a 10 us ramp through 10 mohm, decoupled
+* supply from a 10 us ramp, decoupled
+* The supply drives vdd straight, because a 10 mohm or 1 mohm series resistor still stalled gear in the ramp
+* (timestep too small at node vdd) at slow_cold in some mismatch samples.
 vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 10m
+vsense sup vdd 0
 xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
 .include $ROOT/benches/bias_fixture.spice
 .include $ROOT/benches/clock_fixture.spice
-* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
-.option method=gear reltol=2e-4 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small), with reltol 2e-4. The charge
+* tolerance is held at 0.1 fC and the maximum step at 250 ns, because with the default tolerance or a 1 us step some
+* mismatch samples at slow_cold still stalled in the ramp or in phase 2 (trouble with node xptat.d1).
+.option method=gear reltol=2e-4 chgtol=1e-16 rshunt=1e12
 
 * both inputs on the core's low node
 xdut vdd 0 vlo vlo vcm iota outp outp outn outn sump sumn cmfb p1 p1b p1e p1eb p2 p2b zampt_core
 
 .control
 save holdp holdn smp vdd
-tran 10n 275u 0 1u
+tran 10n 275u 0 250n
 meas tran supply find v(vdd) at=100u
 let half = supply/2
 

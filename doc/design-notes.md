@@ -157,3 +157,11 @@ With PK and PD at half a unit and ML drawn as one wide device, d1 and d2 differe
 ## The sampling kick came from the p1e edge
 
 With 2 pF across the core the channel bench gave 44.5 uV of kick at typical, while vhi - vlo had recovered from the phase-1 kick to within 1.5 uV before p1e began to fall. The rest is the p1e edge itself: the auto-zero switches move the summing nodes by about 14 mV in common and 1.3 mV apart for a fraction of a nanosecond, and Cs carries this onto vhi and vlo, where vhi's extra 29 fF to ground (through CC0 and d2) turns the common part into a difference. More capacitance across the core lowers both parts, but R_MR times that capacitance must stay short for the phase-1 kick to recover: 8 pF left 16 uV unrecovered at fast_hot. The core now has 6 pF across vhi and vlo and a 29 fF cap from vlo to vss that balances the two nodes, and ML and MB are 38 um long for drain headroom. The channel bench gives 9.25 uV at typical and 0.95 uV at fast_hot. At slow_cold it gives 39.5 uV, because the phase-1 kick has not settled when p1e opens. That corner is still open.
+
+## The supply ramp stalled in some mismatch samples
+
+With the fast setting, 5 of the 40 offset samples at slow_cold and fast_hot stopped with 'timestep too small' at node vdd 3 to 5 us into the supply ramp (`signoff sim signoff/zampt.toml offset --corner slow_cold,fast_hot --samples 20`, 2026-12-23, on the first PTAT core), and after the new PTAT core the linearity bench stopped the same way at -20 C, 0.5 us into its 1 us ramp. Probed on copies of the failing decks outside the project, reltol=1e-4, a 1 mohm supply resistor, a breakpoint every 0.5 us of the ramp, maxord=2 and itl4=100 each mended some samples and not others. Driving vdd straight from the supply source mended every ramp stall, and a 0.1 fC charge tolerance mended every case, including four samples that then stalled at node xptat.d1 with the new core. With chgtol=1e-16 one sample still stalled at xptat.d1 108 us into the run, in the middle of phase 2, where a probe with a 100 ns step showed the core steady. A 250 ns maximum step carried it and three more failing samples, and 500 ns did not. The hub fixture, the gain deck and the offset deck now drive vdd straight, and the offset deck keeps chgtol=1e-16 with a 250 ns maximum step. Its samples take about 35 CPU-seconds each.
+
+## Halving the Miller capacitors leaves the phase margin above its row
+
+With CCp and CCn at half their area (10.6 um squares instead of 15 um) the ota_loop bench on the first OTA gave phase margins of 77.8 to 80.6 degrees against the 55 degree row, and 52.6 to 61.8 degrees in phase 1 against 45 (`signoff sim signoff/zampt.toml ota_loop --corner typical,slow_cold,fast_hot` on a copy, 2026-12-23). The nulling resistor's zero keeps the margin high while the bandwidth rises to 1.06 to 1.53 MHz, so the fault is caught by ota_bandwidth at typical and not by phase_margin.
