@@ -158,8 +158,8 @@ C {lab_pin.sym} 740 -370 0 0 {name=l86 lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 840 -400 0 0 {name=Cmn model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -430 0 0 {name=l87 lab=cmfb}
 C {lab_pin.sym} 840 -370 0 0 {name=l88 lab=outn}
-T {CMFB refresh, 75 fF, half the sense} 700 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=Crp model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+T {CMFB refresh, one 150 fF unit like the sense, so the common-mode error halves each cycle} 700 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 740 -100 0 0 {name=Crp model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -130 0 0 {name=l89 lab=rpc}
 C {lab_pin.sym} 740 -70 0 0 {name=l90 lab=rpo}
 T {output side of the refresh, sized like the Cf plate switches} 900 -200 0 0 0.2 0.2 {}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1120 50 0 1 {name=l99 lab=rpo}
 C {lab_pin.sym} 1080 20 0 0 {name=l100 lab=p2b}
 C {lab_pin.sym} 1120 -10 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 1120 20 0 1 {name=l102 lab=vdd}
-T {cmfb side, small n and p of near equal charge, so little lands on cmfb} 900 100 0 0 0.2 0.2 {}
+T {cmref and cmfb sides, small n and p; the n onto cmfb is minimum, since a 0.3/0.25 um one left 4 fC a cycle on cmfb at fast_hot} 900 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 140 0 0 {name=Mrrpn l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 110 0 1 {name=l103 lab=rpc}
 C {lab_pin.sym} 920 140 0 0 {name=l104 lab=p1}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1120 170 0 1 {name=l107 lab=rpc}
 C {lab_pin.sym} 1080 140 0 0 {name=l108 lab=p1b}
 C {lab_pin.sym} 1120 110 0 1 {name=l109 lab=cmref}
 C {lab_pin.sym} 1120 140 0 1 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 260 0 0 {name=Mrfpn l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 260 0 0 {name=Mrfpn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 230 0 1 {name=l111 lab=rpc}
 C {lab_pin.sym} 920 260 0 0 {name=l112 lab=p2}
 C {lab_pin.sym} 960 290 0 1 {name=l113 lab=cmfb}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1120 290 0 1 {name=l115 lab=rpc}
 C {lab_pin.sym} 1080 260 0 0 {name=l116 lab=p2b}
 C {lab_pin.sym} 1120 230 0 1 {name=l117 lab=cmfb}
 C {lab_pin.sym} 1120 260 0 1 {name=l118 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 740 500 0 0 {name=Crn model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 500 0 0 {name=Crn model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 740 470 0 0 {name=l119 lab=rnc}
 C {lab_pin.sym} 740 530 0 0 {name=l120 lab=rno}
 T {output side of the refresh, sized like the Cf plate switches} 900 400 0 0 0.2 0.2 {}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1120 650 0 1 {name=l129 lab=rno}
 C {lab_pin.sym} 1080 620 0 0 {name=l130 lab=p2b}
 C {lab_pin.sym} 1120 590 0 1 {name=l131 lab=outn}
 C {lab_pin.sym} 1120 620 0 1 {name=l132 lab=vdd}
-T {cmfb side, small n and p of near equal charge, so little lands on cmfb} 900 700 0 0 0.2 0.2 {}
+T {cmref and cmfb sides, small n and p; the n onto cmfb is minimum, since a 0.3/0.25 um one left 4 fC a cycle on cmfb at fast_hot} 900 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 740 0 0 {name=Mrrnn l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 710 0 1 {name=l133 lab=rnc}
 C {lab_pin.sym} 920 740 0 0 {name=l134 lab=p1}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1120 770 0 1 {name=l137 lab=rnc}
 C {lab_pin.sym} 1080 740 0 0 {name=l138 lab=p1b}
 C {lab_pin.sym} 1120 710 0 1 {name=l139 lab=cmref}
 C {lab_pin.sym} 1120 740 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 860 0 0 {name=Mrfnn l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 860 0 0 {name=Mrfnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 830 0 1 {name=l141 lab=rnc}
 C {lab_pin.sym} 920 860 0 0 {name=l142 lab=p2}
 C {lab_pin.sym} 960 890 0 1 {name=l143 lab=cmfb}

@@ -112,3 +112,11 @@ With a maximum step of 200 ns or more the channel stopped with 'timestep too sma
 ## The layout script stopped without a word
 
 With the reworked switched network, which no longer uses p1b, `make layout` wrote no GDS and ended with status 0. KLayout ends a script quietly on `sys.exit`, so the script's own message about a port with no device was lost. The script now writes its message and ends the process with status 1, and a port that no device uses gets a labelled Metal4 stub.
+
+## The output common mode settled 52 mV low at fast_hot
+
+The refresh capacitors of the switched-capacitor CMFB arrived on cmfb with cmref − vcm and left with cmfb minus the output common mode, and at fast_hot the two differed by 53 mV in the settled state. The difference was charge on the cmfb node, about 4 fC a cycle on each side, left by the 0.3/0.25 um NMOS of each switch between a refresh capacitor and cmfb. With ideal switches in its place the common mode settled 6 mV high, with a 0.15/0.13 um NMOS 1 mV high (a 0.3/0.13 um device gave 3 mV low and a 0.15/0.25 um one 12 mV low, so the error grows with the channel length). The switches onto cmfb are now minimum NMOS devices. The refresh capacitors were also raised from 75 to 150 fF, one unit like the sense capacitors, so the error halves each cycle instead of falling by a third. In a scratch deck on the gain bench's fixture (80 mV input, schematic) the common mode in phase 1 is within 16 mV of vcm after the fourth cycle at every corner. The channel bench (signoff sim, schematic) gives 0.016, 0.93 and 3.52 mV at fast_hot, typical and slow_cold, with the low output at 170 mV at fast_hot.
+
+## The channel stalled at slow_cold after a small change in the switched network
+
+With the CMFB repair above, the channel bench stopped with 'timestep too small' at node vdd at its first clock edge at slow_cold, and two scratch variants that each carried only half of the change stopped at 5.2 us and at 370 us. The stall comes and goes with small changes, so no circuit detail causes it. The channel bench now runs at reltol 1e-4 instead of 2e-4, which ran through in 69 CPU-seconds at slow_cold (62 s before at 2e-4) and gives the same vout_mv within 0.02 mV at fast_hot. Adding chgtol=1e-16 at 2e-4 also ran through, but took 127 s.
