@@ -4,8 +4,9 @@
 .param clock_delay=5u ramp_time=1u
 .csparam cycles=20
 .include $ROOT/benches/channel_fixture.spice
-* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
-.option method=gear reltol=2e-4 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges with a 1 us maximum step. Keep reltol at 1e-4,
+* because 2e-4 stalled at a clock edge at slow_cold (timestep too small at clk).
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save holdp holdn smp vdd

@@ -173,3 +173,11 @@ The refresh capacitors of the switched-capacitor CMFB arrived on cmfb with cmref
 ## The channel stalled at slow_cold after a small change in the switched network
 
 With the CMFB repair above, the channel bench stopped with 'timestep too small' at node vdd at its first clock edge at slow_cold, and two scratch variants that each carried only half of the change stopped at 5.2 us and at 370 us. The stall comes and goes with small changes, so no circuit detail causes it. The channel bench now runs at reltol 1e-4 instead of 2e-4, which ran through in 69 CPU-seconds at slow_cold (62 s before at 2e-4) and gives the same vout_mv within 0.02 mV at fast_hot. Adding chgtol=1e-16 at 2e-4 also ran through, but took 127 s.
+
+## The late clock leaves the held nodes inside the range
+
+With the clock held low the channel sits in phase 2 with its OTA powered, so the outputs are driven, and leakage only moves the summing nodes and, through Cf, the outputs until the OTA holds them. At fast_hot the late case started 450 mV from the nearer rail after a 1 ms hold (`signoff run signoff/zampt.toml`, 2026-12-23). On copies of the deck with 3 and 8 ms holds at fast_hot the outputs sat at 181 and 167 mV above vss and the summing nodes at 498 and 428 mV, so the held state settles inside the range and a longer hold does not reach a rail. Row restart_late_start stays unmet after these three holds. Starts at the rails are judged by restart_high and restart_low, whose forcing devices put every output and summing node within 50 mV of its rail.
+
+## The linearity bench stalled at a clock edge at slow_cold
+
+With reltol=2e-4 the linearity bench stopped with 'timestep too small' at node clk 180 us into its run at slow_cold, in the whole run of 2026-12-23. At reltol=1e-4, as the channel bench already runs, all seven temperatures ran through and gave 0.460 C (`signoff sim signoff/zampt.toml linearity --corner slow_cold`).
