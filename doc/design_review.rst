@@ -115,22 +115,22 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 21
      - At fast_hot the output common mode settles to 52.6 mV low at about 30 % a cycle, so the low output nears vss and the gain error is 4.47 %.
      - Misses gain_error, linearity, output_common_mode
-     - The common mode within 30 mV of vcm by the fifth cycle, cmref tracking the output stage, and the output sinks in saturation at the largest output.
+     - The CMFB's refresh capacitors raised to 150 fF, one unit like the sense capacitors, and minimum switches onto cmfb, whose channel charge had set the settled error. The common mode is within 14 mV of vcm after the fifth cycle and 2.6 mV settled at every corner.
      - Rows gain_error, linearity, output_common_mode and common_mode_power_up at fast_hot; rows restart_*_common_mode
    * - 22
      - The core pair at 1.5/0.3 um gives 66 uV of flicker noise in 0.1 to 50 Hz, against 12 uV budgeted for the core.
      - Misses the noise row
-     - A pair of about 30 um2 a device, with the mirror units at least as large.
+     - A 36/1 um pair on a lifted common source, with 33 um2 mirror units. The core's part of the estimate is 10.9 uV. The whole estimate is still over its row, set by the phase-1 term (finding 23).
      - Row noise, with the pair's and the mirror's parts printed
    * - 23
      - The OTA's noise frozen on the capacitors when p1e opens gives 33 uV, set by Cc and not by the total summing-node capacitance.
      - Misses the noise row
-     - The phase-1 term budgeted at 10 uV, from a narrower phase-1 bandwidth or a larger Cc.
+     - The phase-1 term budgeted at 10 uV, from a narrower phase-1 bandwidth or a larger Cc. Not built yet: the term is 32.0 uV and the row is pending.
      - Row noise, with the phase-1 part printed
    * - 24
      - Only 100 to 250 Mohm triode devices set the OTA's first-stage common mode, so gmin stepping folds and the loop benches need nodesets on 29 nets inside zampt_core.
      - Blocks the extracted loop benches
-     - A path for that node that converges from the ports, and nodesets on zampt_core's ports only.
+     - A path for that node that converges from the ports, and nodesets on zampt_core's ports only. Not built yet: with nodesets on the ports alone the phase-1 operating point still fails at slow_cold.
      - ota_loop and noise, row loop_operating_point
    * - 25
      - The sampling kick is 117 uV against 10 uV, the bandwidth 0.75 MHz at slow_cold against 0.8 MHz, and the loop bench's operating point 2.69 mV off at fast_hot against 2 mV.
@@ -140,12 +140,12 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 26
      - M1 runs at one eighth of M2's density, and a long pair with its source at vss cannot stay above its own current at VGS = 0 at fast_hot.
      - Blocks the channel at fast_hot
-     - A pair sized from that bound with its common source lifted above vss, and vlo held 50 mV or more above vss.
+     - A 36/1 um pair with its common source about 0.25 V above vss, set through a loop on d1, and vlo set by a diode. vlo stays 263 mV or more above vss and the drains 7.6 UT or more above the source at every corner.
      - startup ``vds_min_ut`` and ``vlo_min_mv`` at every corner; rows linearity and output_ptat
    * - 27
      - Thirty times the pair's area alone fills the core's 12 uV line, and the 0.49 pF decoupling and 4 um2 mirror units bring the core to 16.9 uV.
      - Misses the noise row
-     - The pair's flicker at 8 uV (about 30 um2 a device), each mirror unit at least the pair device's area, the decoupling near 2 pF.
+     - The pair's flicker at 7.8 uV (36 um2 a device), 33 um2 mirror units, and 6 pF across the core with 2 pF on vbp.
      - Row noise, with the pair's and the mirror's parts printed
    * - 28
      - A larger Cc with a wider pair lowers the feedback factor and cannot bring the phase-1 term under about 13 uV, while the OTA draws twice its line.
@@ -160,22 +160,22 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 30
      - The drawn core's configuration refuses LVS on the leaves' cparasitic wire loads, and its gain row fails because the deck instantiates undrawn listed cells.
      - Blocks the extracted core
-     - The drawn leaves lose their wire loads, and the drawn core's configuration lists only its own leaves, with the undrawn neighbours included as the deck's fixture.
+     - The drawn core's configuration lists only its own leaves, and its gain deck takes the undrawn neighbours as netlists of its fixture. The leaves' wire loads go when the core is redrawn, which is not done yet.
      - lvs, pex and spec checks and the layout fault of the drawn core's configuration
    * - 31
      - The summing nodes' tracks run on to their spines through five channels, about 180 fF each to vss, which lowers the feedback factor by about 13 %.
      - Misses noise, slows phase-2 settling
-     - The summing nodes' tracks end at their last pin and join on a short spine beside the unit array.
+     - The summing nodes' tracks end at their last pin and join on a short spine beside the unit array. Not built yet.
      - noise ``beta`` and phase-1 part, ota_loop ``ugb_mhz`` on the extracted core
    * - 32
      - The loop fixture sets nodesets on 29 nets inside zampt_core by schematic path, which a flat extraction does not keep.
      - Blocks the margin rows on the extracted core
-     - Finding 24's DC path, and nodesets on zampt_core's ports alone.
+     - Finding 24's DC path, and nodesets on zampt_core's ports alone. Not built yet.
      - ota_loop and noise on the extracted core, row loop_operating_point
    * - 33
      - With the clock held low for 1 ms the held nodes leak only a few mV at typical, so the late case meets its first phase 1 as a normal start does and two rows cannot fail.
      - Two rows cannot fail
-     - The late case prints its start state, its distance from the nearer rail, and runs at every corner. At fast_hot it starts 37 mV from vss, and row restart_late_start judges it there.
+     - The late case prints its start state, its distance from the nearer rail, at every corner, and row restart_late_start judges it at fast_hot. With the repaired OTA the held nodes settle inside the range after 1, 3 and 8 ms holds, because the OTA stays powered in phase 2, so the row stays unmet and starts at the rails are judged by the high and low cases.
      - restart_late ``start_off_mv``, row restart_late_start
    * - 34
      - The fast bench setting was not shown to keep the small figures, whose limits sit near 2e-4 of the node voltages.
@@ -185,7 +185,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 35
      - From a start at vdd at slow_cold the channel latches with both outputs near 96 mV and the output drivers off.
      - Blocks the channel
-     - A common-mode loop with no second stable state from either rail, and the restart rows at all three corners in CI, read after 20 cycles.
+     - The repaired CMFB (finding 21) and the new core's bias. From vdd at slow_cold the case now settles within 0.0001 mV of its normal start. The restart rows run at all three corners in CI and read after 20 cycles.
      - Rows restart_late_*, restart_high_* and restart_low_* at typical, slow_cold and fast_hot
    * - 36
      - At ff, 1.08 V and 85 C the loop bench solves phase 2 36 mV off the settled transient and judges a wrong state.

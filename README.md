@@ -14,48 +14,49 @@ Zampt is a temperature front end IP for sensor-hub chips on IHP SG13G2. Two iden
 
 ## Status and results
 
-The whole channel is built as first-cut schematics on sg13_lv devices: the PTAT core with its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each binding row and its figure in the CI run named beside it. Every figure comes from the schematic netlists with estimated wire loads; nothing is drawn or extracted yet, and the model and the logic do not exist yet.
+The whole channel is built as schematics on sg13_lv devices: the PTAT core with its 36/1 um pair on a lifted common source and its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each row, its schematic figure and its margin to the limit. The schematic figures come from the run `signoff run signoff/zampt.toml` of 2026-12-23 on the project's head before the linearity bench moved to reltol 1e-4, except linearity, whose slow_cold figure comes from `signoff sim signoff/zampt.toml linearity --corner slow_cold` after that change. Each figure is the worst over the corners that the row covers. The drawn core is not yet simulated in these rows, so the extracted column is empty, and the model and the logic do not exist yet.
 
-The run is `signoff run signoff/zampt.toml` in the clean-clone CI run of 2026-12-23 (SIGNOFF OPEN: every failure is on the pending list). Each figure is the worst over the corners that the row covers, with the typical figure beside it where they differ.
+| Row | Limit | Schematic | Margin | Extracted |
+|---|---|---|---|---|
+| supply_current | at most 10 µA at 1.2 V, 27 °C | 3.81 µA | 6.19 µA | not run |
+| output_typical | 380 to 500 mV at 27 °C | 390.2 mV | 10.2 mV | not run |
+| output_ptat | 1250 to 1750 µV/K | 1287.8 µV/K at slow_cold | 37.8 µV/K | not run |
+| output_common_mode | at most 30 mV | 2.63 mV at fast_hot | 27.4 mV | not run |
+| linearity | at most 0.5 °C | 0.460 °C at slow_cold | 0.040 °C | not run |
+| offset | at most 0.3 mV, 20 samples | 0.078 mV | 0.222 mV | not run |
+| gain_error | at most 1 % | 0.361 % at fast_hot | 0.639 % | not run |
+| phase_margin | at least 55° | 85.4° at fast_hot | 30.4° | not run |
+| phase_margin_autozero | at least 45° | 68.7° at fast_hot | 23.7° | not run |
+| noise | at most 20 µV rms, estimate | 35.2 µV | missed by 15.2 µV | not run |
+| core_loop_margin | at least 45° | 66.9° at slow_cold | 21.9° | not run |
+| startup_fast_ramp | at most 100 µs | 59.6 µs at slow_cold | 40.4 µs | not run |
+| startup_slow_ramp | at most 1100 µs | 984 µs at slow_cold | 116 µs | not run |
+| core_drain_headroom (project) | at least 7 UT | 7.63 UT at fast_hot | 0.63 UT | not run |
+| core_gate_headroom (project) | at least 50 mV | 262.6 mV at fast_hot | 212.6 mV | not run |
+| startup_residual (project) | at most 0.1 nA | 0.019 nA at fast_hot | 0.081 nA | not run |
+| channel_settling (project) | at most 0.05 °C | 0.003 °C | 0.047 °C | not run |
+| linearity_settling (project) | at most 0.05 °C | 0.0025 °C at slow_cold | 0.0475 °C | not run |
+| common_mode_power_up (project) | at most 30 mV | 13.7 mV at fast_hot | 16.3 mV | not run |
+| sampling_kick (project) | at most 10 µV | 43.4 µV at slow_cold | missed by 33.4 µV | not run |
+| phase_gap (project) | at least 2 ns | 2.73 ns at fast_hot | 0.73 ns | not run |
+| sample_lead (project) | at least 2 ns | 2.83 ns at fast_hot | 0.83 ns | not run |
+| ota_bandwidth (project) | 0.8 to 1.2 MHz | 0.781 MHz at slow_cold | missed by 0.019 MHz | not run |
+| loop_operating_point (project) | at most 2 mV | 1.40 mV at slow_cold | 0.60 mV | not run |
+| restart_late_start (project) | at most 100 mV, fast_hot | 450 mV | missed by 350 mV | not run |
+| restart_late_output (project) | at most 0.14 mV | 0.003 mV | 0.137 mV | not run |
+| restart_late_common_mode (project) | at most 30 mV | 2.57 mV | 27.4 mV | not run |
+| restart_high_output (project) | at most 0.14 mV | 0.0001 mV | 0.140 mV | not run |
+| restart_high_common_mode (project) | at most 30 mV | 2.58 mV | 27.4 mV | not run |
+| restart_low_output (project) | at most 0.14 mV | 0.0002 mV | 0.140 mV | not run |
+| restart_low_common_mode (project) | at most 30 mV | 2.58 mV | 27.4 mV | not run |
 
-| Row | Limit | Figure, schematic | State |
-|---|---|---|---|
-| supply_current | at most 10 µA at 1.2 V, 27 °C | 3.76 µA | met |
-| output_typical | 380 to 500 mV at 27 °C | 445.6 mV | met |
-| output_ptat | 1250 to 1750 µV/K | 1410 to 1484 µV/K | met |
-| output_common_mode | at most 30 mV | 51.5 mV at fast_hot (4.5 mV typical) | pending |
-| linearity | at most 0.5 °C | 5.89 °C at fast_hot (0.549 °C typical, 0.410 °C slow_cold) | pending |
-| offset | at most 0.3 mV, 20 samples | 0.083 mV | met |
-| gain_error | at most 1 % | 4.47 % at fast_hot (0.0001 % typical) | pending |
-| phase_margin | at least 55° | 83.4° at fast_hot (87.8° typical) | met |
-| phase_margin_autozero | at least 45° | 73.3° at fast_hot (84.6° typical) | met |
-| noise | at most 20 µV rms, estimate | 74.4 µV | pending |
-| core_loop_margin | at least 45° | 61.7° | met |
-| startup_fast_ramp | at most 100 µs | 46.3 µs | met |
-| startup_slow_ramp | at most 1100 µs | 984 µs | met |
-| core_drain_headroom (project) | at least 7 UT | 16.1 UT | met |
-| startup_residual (project) | at most 0.1 nA | 0.018 nA | met |
-| sampling_kick (project) | at most 10 µV | 117 µV | pending |
-| phase_gap (project) | at least 2 ns | 2.70 ns | met |
-| sample_lead (project) | at least 2 ns | 2.73 ns | met |
-| ota_bandwidth (project) | 0.8 to 1.2 MHz | 0.750 MHz at slow_cold (1.08 MHz typical) | pending |
-| loop_operating_point (project) | at most 2 mV | 2.69 mV at fast_hot (1.50 mV typical) | pending |
-| restart_output (project) | at most 0.14 mV, typical | 0.009 mV | met |
-| restart_common_mode (project) | at most 30 mV, typical | 47.5 mV | pending |
-
-At fast_hot the output common mode starts far below vcm and settles slowly, which compresses the larger outputs. This one cause sets the gain error, the linearity at fast_hot and the common-mode rows (see doc/design-notes.md).
-
-The model, trim and logic rows have no bench yet.
-
-Since that run the clock generator takes its 2 ns gaps from four RC ramp delays (a tied sg13g2_nor4_1 charging a 12 um cap_cmim, squared by a tied sg13g2_nand4_1) instead of two chains of nine delay cells. In signoff sim runs of the channel bench on the schematic on 2026-12-23, on a working branch whose bench also had the faster step settings of the design notes, it gave gap_ns of 4.15, 7.51 and 2.74 ns and smp_lead_ns of 4.20, 7.57 and 2.83 ns at typical, slow_cold and fast_hot, with vout_mv within 0.001 mV of the earlier generator at typical. The restart bench is now three decks, each a case beside its own normal start (restart_late, restart_high, restart_low), and every settled bench prints settle_c, the output's movement over its last cycle in degrees. The noise estimate prints the core pair's, the mirror's and the phase-1 parts. None of these changes has been through a whole CI run yet.
+The noise estimate is set by the OTA's noise frozen on the capacitors when p1e opens (32.0 µV of 35.2 µV); the PTAT core gives 10.9 µV. The kick at slow_cold is left because the core has not recovered from the start of phase 1 when p1e opens. With the clock held off, the OTA keeps the held nodes inside the range, so the late start never reaches a rail (see doc/design-notes.md). The model, trim and logic rows have no bench yet. Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml checks it: DRC is clean and extraction runs, and LVS matched once the leaf schematics were netlisted without their cparasitic wire loads, which it refuses while they are there. The gain bench on the extracted core gave 0.22 % at typical in a signoff sim run of signoff/zampt_core.toml on 2026-12-23. zampt_core has no layout key in signoff/zampt.toml yet, so the rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. The drawing has not yet been redone from the repaired netlists, the leaves still carry their cparasitic wire loads, which LVS refuses, and zampt_core has no layout key in signoff/zampt.toml, so the rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
-
-Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
 
 ## Ports of zampt_channel
 
@@ -86,10 +87,12 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 | Run | Budget | Measured |
 |---|---|---|
-| Settled 20-cycle channel transient, one core | 90 s | 14 min 33 s at the typical corner in a signoff sim run of the channel bench on 2026-12-23, with two to four other runs on the machine |
-| Whole CI, 8 cores | 30 min | 52 min 24 s in the clean-clone CI run of 2026-12-23, in which the restart run alone took about 28 CPU-minutes |
+| Settled 20-cycle channel transient, one core | 90 s | 75.7 CPU-seconds and 9537 time points at typical (64.1 s slow_cold, 67.8 s fast_hot) in the whole run of 2026-12-23 named above |
+| Kick bench, six cycles | | 38 to 40 CPU-seconds at each corner in the same run |
+| `signoff run signoff/zampt.toml` on 7 cores | | 11 min 53 s, 77.8 CPU-minutes, in the same run |
+| Whole CI, 8 cores | 30 min | see the last CI run below |
 
-Both budgets are missed. The tolerances that keep gear past the clock edges (see doc/design-notes.md) cost most of the time. The linearity run (seven 8-cycle transients at each corner) and the restart run (four channels over 1.3 ms) set the length of CI.
+The benches run with the hub clock written out edge by edge, vdd driven straight from the supply source and a 1 µs maximum step. Each setting was compared with the earlier tight one on every figure of the channel, gain, offset and restart benches; the table is in doc/design-notes.md (The faster bench setting against the tight one). The kick keeps a 0.1 fC charge tolerance on its own bench, the offset deck a 0.1 fC charge tolerance and a 250 ns step, and the channel and linearity benches reltol 1e-4, each for a reason given there.
 
 ## Files
 
@@ -100,7 +103,7 @@ Both budgets are missed. The tolerances that keep gear past the clock edges (see
 | crossings/ | configuration of the crossing corners that `make crossings` runs outside CI |
 | netlist/ | SPICE of zampt_core and zampt_channel |
 | benches/ | ngspice decks of the benches and their shared fixtures |
-| scripts/ | Tcl measurement scripts (linearity fit, noise estimate) |
+| scripts/ | Tcl measurement scripts (linearity fit, noise estimate), the clock wave writer and the crossings runner |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | Tcl test runner and suites, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, design notes, crossing results and the layout picture |
