@@ -24,7 +24,7 @@ The whole channel is built as schematics on sg13_lv devices: the PTAT core with 
 | output_common_mode | at most 30 mV | 2.63 mV at fast_hot | 27.4 mV | not run |
 | linearity | at most 0.5 °C | 0.460 °C at slow_cold | 0.040 °C | not run |
 | offset | at most 0.3 mV, 20 samples | 0.078 mV | 0.222 mV | not run |
-| gain_error | at most 1 % | 0.361 % at fast_hot | 0.639 % | not run |
+| gain_error | at most 1 % | 0.361 % at fast_hot | 0.639 % | 0.487 % at fast_hot, before LVS (see Drawn core) |
 | phase_margin | at least 55° | 85.4° at fast_hot | 30.4° | not run |
 | phase_margin_autozero | at least 45° | 68.7° at fast_hot | 23.7° | not run |
 | noise | at most 20 µV rms, estimate | 35.2 µV | missed by 15.2 µV | not run |
@@ -54,7 +54,7 @@ The noise estimate is set by the OTA's noise frozen on the capacitors when p1e o
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. The drawing has not yet been redone from the repaired netlists, the leaves still carry their cparasitic wire loads, which LVS refuses, and zampt_core has no layout key in signoff/zampt.toml, so the rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` of 2026-12-23 DRC was clean and extraction ran, and the gain row on the extracted core gave 0.194, 0.208 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
 
