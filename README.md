@@ -54,7 +54,7 @@ The noise estimate is set by the OTA's noise frozen on the capacitors when p1e o
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` of 2026-12-23 DRC was clean and extraction ran, and the gain row on the extracted core gave 0.194, 0.208 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` of 2026-12-23 DRC was clean and extraction ran, and the gain row on the extracted core gave 0.208, 0.194 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
 
