@@ -366,8 +366,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1440 0 0 {name=MKp4 l=5u w=0.5u ng=1 m=1 mod
 T {cmfb sink unit} 2220 1430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 1570 0 0 {name=l229 lab=outp}
 C {lab_pin.sym} 2100 1630 0 0 {name=l230 lab=zp}
-C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=CCp model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {Miller cap, 340 fF, sets ugb with gm of the pair} 2220 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=CCp model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+T {Miller cap, 320 fF, centres ugb over the corners with gm of the pair} 2220 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 1730 0 0 {name=l231 lab=zp}
 C {lab_pin.sym} 2100 1790 0 0 {name=l232 lab=op}
 C {sg13g2_pr/rhigh.sym} 2100 1760 0 0 {name=RZp model=rhigh w=0.5e-6 l=85e-6 m=1 b=0 body=vss spiceprefix=X}
@@ -519,8 +519,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 0 {name=MKn4 l=5u w=0.5u ng=1 m=1 mode
 T {cmfb sink unit} 3620 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3500 610 0 0 {name=l329 lab=outn}
 C {lab_pin.sym} 3500 670 0 0 {name=l330 lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 3500 640 0 0 {name=CCn model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {Miller cap, 340 fF, sets ugb with gm of the pair} 3620 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 640 0 0 {name=CCn model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+T {Miller cap, 320 fF, centres ugb over the corners with gm of the pair} 3620 630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3500 770 0 0 {name=l331 lab=zn}
 C {lab_pin.sym} 3500 830 0 0 {name=l332 lab=on}
 C {sg13g2_pr/rhigh.sym} 3500 800 0 0 {name=RZn model=rhigh w=0.5e-6 l=85e-6 m=1 b=0 body=vss spiceprefix=X}

@@ -164,7 +164,7 @@ With the fast setting, 5 of the 40 offset samples at slow_cold and fast_hot stop
 
 ## Halving the Miller capacitors leaves the phase margin above its row
 
-With CCp and CCn at half their area (10.6 um squares instead of 15 um) the ota_loop bench on the first OTA gave phase margins of 77.8 to 80.6 degrees against the 55 degree row, and 52.6 to 61.8 degrees in phase 1 against 45 (`signoff sim signoff/zampt.toml ota_loop --corner typical,slow_cold,fast_hot` on a copy, 2026-12-23). The nulling resistor's zero keeps the margin high while the bandwidth rises to 1.06 to 1.53 MHz, so the fault is caught by ota_bandwidth at typical and not by phase_margin.
+With CCp and CCn at half their area (10.6 um squares instead of 15 um) the ota_loop bench on the first OTA gave phase margins of 77.8 to 80.6 degrees against the 55 degree row, and 52.6 to 61.8 degrees in phase 1 against 45 (`signoff sim signoff/zampt.toml ota_loop --corner typical,slow_cold,fast_hot` on a copy, 2026-12-23). The nulling resistor's zero keeps the margin high while the bandwidth rises to 1.06 to 1.53 MHz, so the fault is caught by ota_bandwidth and not by phase_margin. The planted fault halves the area of the Miller capacitors as they are now (14.55 um squares, next note).
 
 ## The output common mode settled 52 mV low at fast_hot
 
@@ -181,3 +181,7 @@ With the clock held low the channel sits in phase 2 with its OTA powered, so the
 ## The linearity bench stalled at a clock edge at slow_cold
 
 With reltol=2e-4 the linearity bench stopped with 'timestep too small' at node clk 180 us into its run at slow_cold, in the whole run of 2026-12-23. At reltol=1e-4, as the channel bench already runs, all seven temperatures ran through and gave 0.460 C (`signoff sim signoff/zampt.toml linearity --corner slow_cold`).
+
+## The OTA bandwidth sat under its band at slow_cold
+
+With the repaired CMFB and the new core the ota_loop bench gave 0.781 MHz at slow_cold and 1.119 MHz at the other corners, a spread of 1.43 against the band's 1.5. Smaller Miller capacitors move the whole spread up: 14.65 um squares (from 15 um) gave 0.801 to 1.153 MHz, and 14.55 um squares gave 0.807 to 1.163 MHz with the phase margins at 84.9 and 66.6 degrees or more and gain_error at 0.364 % (`signoff sim signoff/zampt.toml ota_loop gain --corner typical,slow_cold,fast_hot`, 2026-12-23, schematic).
