@@ -10,10 +10,10 @@ xdecouple vdd 0 cap_cmim w=81.6e-6 l=81.6e-6
 
 .include $ROOT/benches/bias_fixture.spice
 .include $ROOT/benches/clock_fixture.spice
-* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small), with reltol 2e-4. The charge
-* tolerance is held at 0.1 fC and the maximum step at 250 ns, because with the default tolerance or a 1 us step some
-* mismatch samples at slow_cold still stalled in the ramp or in phase 2 (trouble with node xptat.d1).
-.option method=gear reltol=2e-4 chgtol=1e-16 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small). Reltol is held at 1e-4, the
+* charge tolerance at 0.1 fC and the maximum step at 250 ns, because with any one of them looser some mismatch
+* samples still stalled in the ramp or in phase 2 (trouble with node xptat.d1).
+.option method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12
 
 * both inputs on the core's low node
 xdut vdd 0 vlo vlo vcm iota outp outp outn outn sump sumn cmfb p1 p1b p1e p1eb p2 p2b zampt_core

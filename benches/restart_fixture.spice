@@ -3,8 +3,9 @@
 * The deck that includes this file sets case_clock (the case's first clock edge), case_high and
 * case_low (1 to start the case's outputs and summing nodes at that rail), each also as a .csparam.
 .include $ROOT/benches/hub_fixture.spice
-* Gear and a 1 Tohm shunt on every node carry the clock edges (no timestep too small); reltol 2e-4 with the default charge tolerance and a 1 us maximum step keep the run short, checked against the tight setting in the design notes.
-.option method=gear reltol=2e-4 rshunt=1e12
+* Gear and a 1 Tohm shunt on every node carry the clock edges with a 1 us maximum step. Keep reltol at 1e-4,
+* because 2e-4 stalled restart_high at slow_cold (timestep too small at xcase.xdut.xptat.d1).
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * output forcing devices
 * They stand in for the charge that leakage leaves on the outputs before the clock runs. Both

@@ -185,3 +185,7 @@ With reltol=2e-4 the linearity bench stopped with 'timestep too small' at node c
 ## The OTA bandwidth sat under its band at slow_cold
 
 With the repaired CMFB and the new core the ota_loop bench gave 0.781 MHz at slow_cold and 1.119 MHz at the other corners, a spread of 1.43 against the band's 1.5. Smaller Miller capacitors move the whole spread up: 14.65 um squares (from 15 um) gave 0.801 to 1.153 MHz, and 14.55 um squares gave 0.807 to 1.163 MHz with the phase margins at 84.9 and 66.6 degrees or more and gain_error at 0.364 % (`signoff sim signoff/zampt.toml ota_loop gain --corner typical,slow_cold,fast_hot`, 2026-12-23, schematic).
+
+## Two more stalls at the core's drain d1
+
+In the clean-clone CI run of 2026-12-23, after the Miller capacitors were trimmed, offset sample 17 at typical stopped with 'timestep too small' at xptat.d1 17.7 us into its run, with chgtol=1e-16 and a 250 ns step, and restart_high at slow_cold stopped at xcase.xdut.xptat.d1 239 us into its run. d1 is the gate of the 15/38 um source device ML, a high-impedance node inside the core's source loop. On copies of the two decks reltol=1e-4 carried both (offset residual 0.031 mV, restart output error 0.0006 mV), and so did a 10 Gohm shunt on every node, which was not kept because it moved the offset sample from 0.031 to 0.014 mV. The offset and restart decks now run at reltol 1e-4, like the channel and linearity benches. An offset sample then takes about 52 CPU-seconds and a restart deck about 3.6 CPU-minutes.
