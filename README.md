@@ -14,47 +14,47 @@ Zampt is a temperature front end IP for sensor-hub chips on IHP SG13G2. Two iden
 
 ## Status and results
 
-The whole channel is built as schematics on sg13_lv devices: the PTAT core with its 36/1 um pair on a lifted common source and its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each row, its schematic figure and its margin to the limit. The schematic figures come from the run `signoff run signoff/zampt.toml` of 2026-12-23 on the project's head before the linearity bench moved to reltol 1e-4, except linearity, whose slow_cold figure comes from `signoff sim signoff/zampt.toml linearity --corner slow_cold` after that change. Each figure is the worst over the corners that the row covers. The drawn core is not yet simulated in these rows, so the extracted column is empty, and the model and the logic do not exist yet.
+The whole channel is built as schematics on sg13_lv devices: the PTAT core with its 36/1 um pair on a lifted common source and its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each row, its schematic figure and its margin to the limit. The schematic figures come from the clean-clone CI run of 2026-12-23 at commit 19b9091 (`signoff run signoff/zampt.toml` inside `.ci/run`), except offset and the two restart_high rows, which stalled there in one run each (see doc/design-notes.md, Two more stalls at the core's drain d1) and are given from the whole run of the same day before the Miller capacitors were trimmed. Each figure is the worst over the corners that the row covers. The extracted column gives the drawn core's own row from the same CI run; the other rows do not yet simulate the drawing, and the model and the logic do not exist yet.
 
 | Row | Limit | Schematic | Margin | Extracted |
 |---|---|---|---|---|
 | supply_current | at most 10 µA at 1.2 V, 27 °C | 3.81 µA | 6.19 µA | not run |
 | output_typical | 380 to 500 mV at 27 °C | 390.2 mV | 10.2 mV | not run |
 | output_ptat | 1250 to 1750 µV/K | 1287.8 µV/K at slow_cold | 37.8 µV/K | not run |
-| output_common_mode | at most 30 mV | 2.63 mV at fast_hot | 27.4 mV | not run |
-| linearity | at most 0.5 °C | 0.460 °C at slow_cold | 0.040 °C | not run |
+| output_common_mode | at most 30 mV | 2.93 mV at fast_hot | 27.1 mV | not run |
+| linearity | at most 0.5 °C | 0.440 °C at slow_cold | 0.060 °C | not run |
 | offset | at most 0.3 mV, 20 samples | 0.078 mV | 0.222 mV | not run |
-| gain_error | at most 1 % | 0.361 % at fast_hot | 0.639 % | 0.487 % at fast_hot, before LVS (see Drawn core) |
-| phase_margin | at least 55° | 85.4° at fast_hot | 30.4° | not run |
-| phase_margin_autozero | at least 45° | 68.7° at fast_hot | 23.7° | not run |
-| noise | at most 20 µV rms, estimate | 35.2 µV | missed by 15.2 µV | not run |
+| gain_error | at most 1 % | 0.364 % at fast_hot | 0.636 % | 0.487 % at fast_hot, before LVS (see Drawn core) |
+| phase_margin | at least 55° | 84.9° at fast_hot | 29.9° | not run |
+| phase_margin_autozero | at least 45° | 66.6° at fast_hot | 21.6° | not run |
+| noise | at most 20 µV rms, estimate | 35.6 µV | missed by 15.6 µV | not run |
 | core_loop_margin | at least 45° | 66.9° at slow_cold | 21.9° | not run |
 | startup_fast_ramp | at most 100 µs | 59.6 µs at slow_cold | 40.4 µs | not run |
 | startup_slow_ramp | at most 1100 µs | 984 µs at slow_cold | 116 µs | not run |
 | core_drain_headroom (project) | at least 7 UT | 7.63 UT at fast_hot | 0.63 UT | not run |
 | core_gate_headroom (project) | at least 50 mV | 262.6 mV at fast_hot | 212.6 mV | not run |
 | startup_residual (project) | at most 0.1 nA | 0.019 nA at fast_hot | 0.081 nA | not run |
-| channel_settling (project) | at most 0.05 °C | 0.003 °C | 0.047 °C | not run |
-| linearity_settling (project) | at most 0.05 °C | 0.0025 °C at slow_cold | 0.0475 °C | not run |
-| common_mode_power_up (project) | at most 30 mV | 13.7 mV at fast_hot | 16.3 mV | not run |
-| sampling_kick (project) | at most 10 µV | 43.4 µV at slow_cold | missed by 33.4 µV | not run |
+| channel_settling (project) | at most 0.05 °C | 0.0009 °C | 0.049 °C | not run |
+| linearity_settling (project) | at most 0.05 °C | 0.0018 °C at fast_hot | 0.048 °C | not run |
+| common_mode_power_up (project) | at most 30 mV | 14.0 mV at fast_hot | 16.0 mV | not run |
+| sampling_kick (project) | at most 10 µV | 40.5 µV at slow_cold | missed by 30.5 µV | not run |
 | phase_gap (project) | at least 2 ns | 2.73 ns at fast_hot | 0.73 ns | not run |
 | sample_lead (project) | at least 2 ns | 2.83 ns at fast_hot | 0.83 ns | not run |
-| ota_bandwidth (project) | 0.8 to 1.2 MHz | 0.781 MHz at slow_cold | missed by 0.019 MHz | not run |
-| loop_operating_point (project) | at most 2 mV | 1.40 mV at slow_cold | 0.60 mV | not run |
+| ota_bandwidth (project) | 0.8 to 1.2 MHz | 0.807 MHz at slow_cold (1.163 MHz the highest) | 0.007 MHz | not run |
+| loop_operating_point (project) | at most 2 mV | 1.44 mV at slow_cold | 0.56 mV | not run |
 | restart_late_start (project) | at most 100 mV, fast_hot | 450 mV | missed by 350 mV | not run |
-| restart_late_output (project) | at most 0.14 mV | 0.003 mV | 0.137 mV | not run |
-| restart_late_common_mode (project) | at most 30 mV | 2.57 mV | 27.4 mV | not run |
+| restart_late_output (project) | at most 0.14 mV | 0.0009 mV | 0.139 mV | not run |
+| restart_late_common_mode (project) | at most 30 mV | 2.82 mV | 27.2 mV | not run |
 | restart_high_output (project) | at most 0.14 mV | 0.0001 mV | 0.140 mV | not run |
 | restart_high_common_mode (project) | at most 30 mV | 2.58 mV | 27.4 mV | not run |
-| restart_low_output (project) | at most 0.14 mV | 0.0002 mV | 0.140 mV | not run |
-| restart_low_common_mode (project) | at most 30 mV | 2.58 mV | 27.4 mV | not run |
+| restart_low_output (project) | at most 0.14 mV | 0.0001 mV | 0.140 mV | not run |
+| restart_low_common_mode (project) | at most 30 mV | 2.82 mV | 27.2 mV | not run |
 
-The noise estimate is set by the OTA's noise frozen on the capacitors when p1e opens (32.0 µV of 35.2 µV); the PTAT core gives 10.9 µV. The kick at slow_cold is left because the core has not recovered from the start of phase 1 when p1e opens. With the clock held off, the OTA keeps the held nodes inside the range, so the late start never reaches a rail (see doc/design-notes.md). The model, trim and logic rows have no bench yet. Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
+The noise estimate is set by the OTA's noise frozen on the capacitors when p1e opens (32.4 µV of 35.6 µV); the PTAT core gives 10.9 µV. The kick at slow_cold is left because the core has not recovered from the start of phase 1 when p1e opens. With the clock held off, the OTA keeps the held nodes inside the range, so the late start never reaches a rail (see doc/design-notes.md). The model, trim and logic rows have no bench yet. Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` of 2026-12-23 DRC was clean and extraction ran, and the gain row on the extracted core gave 0.208, 0.194 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` in the same CI run DRC was clean and extraction ran, and the gain row on the extracted core gave 0.208, 0.194 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
 
@@ -87,10 +87,9 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 | Run | Budget | Measured |
 |---|---|---|
-| Settled 20-cycle channel transient, one core | 90 s | 75.7 CPU-seconds and 9537 time points at typical (64.1 s slow_cold, 67.8 s fast_hot) in the whole run of 2026-12-23 named above |
-| Kick bench, six cycles | | 38 to 40 CPU-seconds at each corner in the same run |
-| `signoff run signoff/zampt.toml` on 7 cores | | 11 min 53 s, 77.8 CPU-minutes, in the same run |
-| Whole CI, 8 cores | 30 min | see the last CI run below |
+| Settled 20-cycle channel transient, one core | 90 s | 90.6 CPU-seconds and 9536 time points at typical (70.3 s slow_cold, 71.5 s fast_hot) in the CI run named above, with every core busy; 75.7 s in the whole run before it |
+| Kick bench, six cycles | | 38 to 40 CPU-seconds at each corner |
+| Whole CI, 8 cores | 30 min | 15 min 33 s in the CI run named above; the offset and restart decks have since moved to reltol 1e-4, which adds about 20 CPU-minutes |
 
 The benches run with the hub clock written out edge by edge, vdd driven straight from the supply source and a 1 µs maximum step. Each setting was compared with the earlier tight one on every figure of the channel, gain, offset and restart benches; the table is in doc/design-notes.md (The faster bench setting against the tight one). The kick keeps a 0.1 fC charge tolerance on its own bench, the offset deck a 0.1 fC charge tolerance and a 250 ns step, and the channel and linearity benches reltol 1e-4, each for a reason given there.
 
