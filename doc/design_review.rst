@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Faults 19 to 29 come from a review of the first cut's netlists and runs and of the plan changed after it, and 30 to 36 from a review of the second step's first landing. Where a fix or a cover is not built yet, or a row is still missed, its row stands in the pending list of the sign-off with its best figure.
+The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Faults 19 to 29 come from a review of the first cut's netlists and runs and of the plan changed after it, and 30 to 36 from a review of the second step's first landing. Where a fix or a cover is not built yet, or a row is still missed, its row stands in the pending list of the sign-off with its best figure. The figures in the fix column of findings 19 to 36 are schematic figures from the clean-clone CI run of 2026-12-23 at commit 3b0962e, unless the line names another run; the failing cases quote the reviews' own runs.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 21
      - At fast_hot the output common mode settles to 52.6 mV low at about 30 % a cycle, so the low output nears vss and the gain error is 4.47 %.
      - Misses gain_error, linearity, output_common_mode
-     - The CMFB's refresh capacitors raised to 150 fF, one unit like the sense capacitors, and minimum switches onto cmfb, whose channel charge had set the settled error. The common mode is within 14 mV of vcm after the fifth cycle and 2.6 mV settled at every corner.
+     - The CMFB's refresh capacitors raised to 150 fF, one unit like the sense capacitors, and minimum switches onto cmfb, whose channel charge had set the settled error. The common mode is within 14 mV of vcm after the fifth cycle and 2.9 mV settled at every corner.
      - Rows gain_error, linearity, output_common_mode and common_mode_power_up at fast_hot; rows restart_*_common_mode
    * - 22
      - The core pair at 1.5/0.3 um gives 66 uV of flicker noise in 0.1 to 50 Hz, against 12 uV budgeted for the core.
@@ -125,12 +125,12 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 23
      - The OTA's noise frozen on the capacitors when p1e opens gives 33 uV, set by Cc and not by the total summing-node capacitance.
      - Misses the noise row
-     - The phase-1 term budgeted at 10 uV, from a narrower phase-1 bandwidth or a larger Cc. Not built yet: the term is 32.0 uV and the row is pending.
+     - The phase-1 term budgeted at 10 uV, from a narrower phase-1 bandwidth or a larger Cc. Not built yet: the term is 32.4 uV and the row is pending.
      - Row noise, with the phase-1 part printed
    * - 24
      - Only 100 to 250 Mohm triode devices set the OTA's first-stage common mode, so gmin stepping folds and the loop benches need nodesets on 29 nets inside zampt_core.
      - Blocks the extracted loop benches
-     - A path for that node that converges from the ports, and nodesets on zampt_core's ports only. Not built yet: with nodesets on the ports alone the phase-1 operating point still fails at slow_cold.
+     - A path for that node that converges from the ports, and nodesets on zampt_core's ports only. Not built yet: with nodesets on the ports alone the phase-1 operating point still failed at slow_cold in a signoff sim run of ota_loop on a working branch on 2026-12-23.
      - ota_loop and noise, row loop_operating_point
    * - 25
      - The sampling kick is 117 uV against 10 uV, the bandwidth 0.75 MHz at slow_cold against 0.8 MHz, and the loop bench's operating point 2.69 mV off at fast_hot against 2 mV.
@@ -145,7 +145,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 27
      - Thirty times the pair's area alone fills the core's 12 uV line, and the 0.49 pF decoupling and 4 um2 mirror units bring the core to 16.9 uV.
      - Misses the noise row
-     - The pair's flicker at 7.8 uV (36 um2 a device), 33 um2 mirror units, and 6 pF across the core with 2 pF on vbp.
+     - The pair's flicker at 7.8 uV (36 um2 a device, in a noise run of the design-notes entry on the sampling kick), 33 um2 mirror units, and 6 pF across the core with 2 pF on vbp.
      - Row noise, with the pair's and the mirror's parts printed
    * - 28
      - A larger Cc with a wider pair lowers the feedback factor and cannot bring the phase-1 term under about 13 uV, while the OTA draws twice its line.
@@ -175,7 +175,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 33
      - With the clock held low for 1 ms the held nodes leak only a few mV at typical, so the late case meets its first phase 1 as a normal start does and two rows cannot fail.
      - Two rows cannot fail
-     - The late case prints its start state, its distance from the nearer rail, at every corner, and row restart_late_start judges it at fast_hot. With the repaired OTA the held nodes settle inside the range after 1, 3 and 8 ms holds, because the OTA stays powered in phase 2, so the row stays unmet and starts at the rails are judged by the high and low cases.
+     - The late case prints its start state, its distance from the nearer rail, at every corner, and row restart_late_start judges it at fast_hot. With the repaired OTA the held nodes settle inside the range after 1, 3 and 8 ms holds (runs named in the design notes), because the OTA stays powered in phase 2, so the row stays unmet and starts at the rails are judged by the high and low cases.
      - restart_late ``start_off_mv``, row restart_late_start
    * - 34
      - The fast bench setting was not shown to keep the small figures, whose limits sit near 2e-4 of the node voltages.
@@ -185,7 +185,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 35
      - From a start at vdd at slow_cold the channel latches with both outputs near 96 mV and the output drivers off.
      - Blocks the channel
-     - The repaired CMFB (finding 21) and the new core's bias. From vdd at slow_cold the case now settles within 0.0001 mV of its normal start. The restart rows run at all three corners in CI and read after 20 cycles.
+     - The repaired CMFB (finding 21) and the new core's bias. From vdd at slow_cold the case now settles within 0.0006 mV of its normal start. The restart rows run at all three corners in CI and read after 20 cycles.
      - Rows restart_late_*, restart_high_* and restart_low_* at typical, slow_cold and fast_hot
    * - 36
      - At ff, 1.08 V and 85 C the loop bench solves phase 2 36 mV off the settled transient and judges a wrong state.

@@ -87,9 +87,9 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 | Run | Budget | Measured |
 |---|---|---|
-| Settled 20-cycle channel transient, one core | 90 s | 90.6 CPU-seconds and 9536 time points at typical (70.3 s slow_cold, 71.5 s fast_hot) in the CI run named above, with every core busy; 75.7 s in the whole run before it |
+| Settled 20-cycle channel transient, one core | 90 s | 90.6 CPU-seconds and 9536 time points at typical (70.3 s slow_cold, 71.5 s fast_hot) in the CI run named above, with every core busy, and 98.6 s in the run at commit 3b0962e, which misses the budget under that load; 75.7 s in the whole run before them |
 | Kick bench, six cycles | | 38 to 40 CPU-seconds at each corner |
-| Whole CI, 8 cores | 30 min | 15 min 33 s in the CI run named above; the offset and restart decks have since moved to reltol 1e-4, which adds about 20 CPU-minutes |
+| Whole CI, 8 cores | 30 min | 15 min 33 s in the CI run named above, and 17 min 7 s in the clean-clone CI run at commit 3b0962e, after the offset and restart decks moved to reltol 1e-4 |
 
 The benches run with the hub clock written out edge by edge, vdd driven straight from the supply source and a 1 µs maximum step. Each setting was compared with the earlier tight one on every figure of the channel, gain, offset and restart benches; the table is in doc/design-notes.md (The faster bench setting against the tight one). The kick keeps a 0.1 fC charge tolerance on its own bench, the offset deck a 0.1 fC charge tolerance and a 250 ns step, and the channel and linearity benches reltol 1e-4, each for a reason given there.
 

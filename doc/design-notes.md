@@ -148,7 +148,7 @@ The first clock_wave.tcl wrote the PWL times with `%.6g`, which rounds 1.000005e
 
 ## A resistive source lift made the PTAT loop follow its own current
 
-The pair at 36/1 um needs its common source about 0.25 V above vss, so that M1 can sit below its source at fast_hot while vlo stays above vss. A triode NMOS under the common source gives that level, but its voltage is nine times the unit current times its resistance, so the whole core (src, vhi and vlo) moved with the current level. In scratch decks outside the project the vbp loop then had no phase margin at any Miller value. A diode-connected NMOS in its place held src firmly but rose to 0.31 V at slow_cold, which took the overdrive from MR and halved the core current there. The level now comes from a diode MD that sets vlo, and the loop on d1 drives src through ML, ten fingers of MB's geometry. The vlo sink, its diode and MA are gone. The core_loop bench gives 68.9, 66.9 and 71.5 degrees at typical, slow_cold and fast_hot.
+The pair at 36/1 um needs its common source about 0.25 V above vss, so that M1 can sit below its source at fast_hot while vlo stays above vss. A triode NMOS under the common source gives that level, but its voltage is nine times the unit current times its resistance, so the whole core (src, vhi and vlo) moved with the current level. In scratch decks outside the project the vbp loop then had no phase margin at any Miller value. A diode-connected NMOS in its place held src firmly but rose to 0.31 V at slow_cold, which took the overdrive from MR and halved the core current there. The level now comes from a diode MD that sets vlo, and the loop on d1 drives src through ML, ten fingers of MB's geometry. The vlo sink, its diode and MA are gone. The core_loop bench gave 68.9, 66.9 and 71.5 degrees at typical, slow_cold and fast_hot (`signoff sim signoff/zampt.toml core_loop`, schematic, 2026-12-23).
 
 ## The core drains split with the half units
 
@@ -156,7 +156,7 @@ With PK and PD at half a unit and ML drawn as one wide device, d1 and d2 differe
 
 ## The sampling kick came from the p1e edge
 
-With 2 pF across the core the channel bench gave 44.5 uV of kick at typical, while vhi - vlo had recovered from the phase-1 kick to within 1.5 uV before p1e began to fall. The rest is the p1e edge itself: the auto-zero switches move the summing nodes by about 14 mV in common and 1.3 mV apart for a fraction of a nanosecond, and Cs carries this onto vhi and vlo, where vhi's extra 29 fF to ground (through CC0 and d2) turns the common part into a difference. More capacitance across the core lowers both parts, but R_MR times that capacitance must stay short for the phase-1 kick to recover: 8 pF left 16 uV unrecovered at fast_hot. The core now has 6 pF across vhi and vlo and a 29 fF cap from vlo to vss that balances the two nodes, and ML and MB are 38 um long for drain headroom. The channel bench gives 9.25 uV at typical and 0.95 uV at fast_hot. At slow_cold it gives 39.5 uV, because the phase-1 kick has not settled when p1e opens. That corner is still open.
+With 2 pF across the core the channel bench gave 44.5 uV of kick at typical, while vhi - vlo had recovered from the phase-1 kick to within 1.5 uV before p1e began to fall. The rest is the p1e edge itself: the auto-zero switches move the summing nodes by about 14 mV in common and 1.3 mV apart for a fraction of a nanosecond, and Cs carries this onto vhi and vlo, where vhi's extra 29 fF to ground (through CC0 and d2) turns the common part into a difference. More capacitance across the core lowers both parts, but R_MR times that capacitance must stay short for the phase-1 kick to recover: 8 pF left 16 uV unrecovered at fast_hot. The core now has 6 pF across vhi and vlo and a 29 fF cap from vlo to vss that balances the two nodes, and ML and MB are 38 um long for drain headroom. The channel bench, which then still read the kick with the default charge tolerance, gave 9.25 uV at typical and 0.95 uV at fast_hot (`signoff sim` on a working branch, schematic, 2026-12-23). The kick bench with its 0.1 fC tolerance gives 4.8 uV at typical, 40.5 uV at slow_cold and under 10 uV at fast_hot in the clean-clone CI run of 2026-12-23 at commit 3b0962e, because at slow_cold the phase-1 kick has not settled when p1e opens. That corner is still open after this one attempt.
 
 ## The supply ramp stalled in some mismatch samples
 
@@ -168,7 +168,7 @@ With CCp and CCn at half their area (10.6 um squares instead of 15 um) the ota_l
 
 ## The output common mode settled 52 mV low at fast_hot
 
-The refresh capacitors of the switched-capacitor CMFB arrived on cmfb with cmref − vcm and left with cmfb minus the output common mode, and at fast_hot the two differed by 53 mV in the settled state. The difference was charge on the cmfb node, about 4 fC a cycle on each side, left by the 0.3/0.25 um NMOS of each switch between a refresh capacitor and cmfb. With ideal switches in its place the common mode settled 6 mV high, with a 0.15/0.13 um NMOS 1 mV high (a 0.3/0.13 um device gave 3 mV low and a 0.15/0.25 um one 12 mV low, so the error grows with the channel length). The switches onto cmfb are now minimum NMOS devices. The refresh capacitors were also raised from 75 to 150 fF, one unit like the sense capacitors, so the error halves each cycle instead of falling by a third. In a scratch deck on the gain bench's fixture (80 mV input, schematic) the common mode in phase 1 is within 16 mV of vcm after the fourth cycle at every corner. The channel bench (signoff sim, schematic) gives 0.016, 0.93 and 3.52 mV at fast_hot, typical and slow_cold, with the low output at 170 mV at fast_hot.
+The refresh capacitors of the switched-capacitor CMFB arrived on cmfb with cmref − vcm and left with cmfb minus the output common mode, and at fast_hot the two differed by 53 mV in the settled state. The difference was charge on the cmfb node, about 4 fC a cycle on each side, left by the 0.3/0.25 um NMOS of each switch between a refresh capacitor and cmfb. With ideal switches in its place the common mode settled 6 mV high, with a 0.15/0.13 um NMOS 1 mV high (a 0.3/0.13 um device gave 3 mV low and a 0.15/0.25 um one 12 mV low, so the error grows with the channel length). The switches onto cmfb are now minimum NMOS devices. The refresh capacitors were also raised from 75 to 150 fF, one unit like the sense capacitors, so the error halves each cycle instead of falling by a third. In a scratch deck on the gain bench's fixture (80 mV input, schematic) the common mode in phase 1 is within 16 mV of vcm after the fourth cycle at every corner. The channel bench (signoff sim on a working branch, schematic, 2026-12-23) gave 0.016, 0.93 and 3.52 mV at fast_hot, typical and slow_cold, with the low output at 170 mV at fast_hot.
 
 ## The channel stalled at slow_cold after a small change in the switched network
 
@@ -189,3 +189,7 @@ With the repaired CMFB and the new core the ota_loop bench gave 0.781 MHz at slo
 ## Two more stalls at the core's drain d1
 
 In the clean-clone CI run of 2026-12-23, after the Miller capacitors were trimmed, offset sample 17 at typical stopped with 'timestep too small' at xptat.d1 17.7 us into its run, with chgtol=1e-16 and a 250 ns step, and restart_high at slow_cold stopped at xcase.xdut.xptat.d1 239 us into its run. d1 is the gate of the 15/38 um source device ML, a high-impedance node inside the core's source loop. On copies of the two decks reltol=1e-4 carried both (offset residual 0.031 mV, restart output error 0.0006 mV), and so did a 10 Gohm shunt on every node, which was not kept because it moved the offset sample from 0.031 to 0.014 mV. The offset and restart decks now run at reltol 1e-4, like the channel and linearity benches. An offset sample then takes about 52 CPU-seconds and a restart deck about 3.6 CPU-minutes.
+
+## Linearity missed at typical once read after 20 cycles
+
+Read after 20 cycles instead of 8, the first PTAT core gave 0.581 C at typical against 0.5 C (`signoff sim signoff/zampt.toml linearity --corner typical`, schematic, 2026-12-23), so the earlier 0.549 C was not an effect of reading early. The cause was the core's curvature, with M2 at 1.5/0.3 um partly out of weak inversion. The 36/1 um pair on its lifted source brought linearity to 0.353 to 0.440 C over the three corners in the clean-clone CI run at commit 3b0962e.
