@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Faults 19 to 29 come from a review of the first cut's netlists and runs and of the plan changed after it, and 30 to 36 from a review of the second step's first landing. Where a fix or a cover is not built yet, or a row is still missed, its row stands in the pending list of the sign-off with its best figure. The figures in the fix column of findings 19 to 36 are schematic figures from the clean-clone CI run of 2026-12-23 at commit 3b0962e, unless the line names another run; the failing cases quote the reviews' own runs.
+The plan of the channel was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and simulated nothing. The table keeps each fault they showed, the fix that was built into the plan, and the bench or row that covers it. A second reading of the plan added faults 13 and 14, and a review of the change that judges zampt_core whole added faults 15 to 18. Faults 19 to 29 come from a review of the first cut's netlists and runs and of the plan changed after it, 30 to 36 from a review of the second step's first landing, and 37 from runs of the drawn core's extraction. Where a fix or a cover is not built yet, or a row is still missed, its row stands in the pending list of the sign-off with its best figure. The figures in the fix column of findings 19 to 36 are schematic figures from the clean-clone CI run of 2026-12-23 at commit 3b0962e, unless the line names another run; the failing cases quote the reviews' own runs.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - Wrong circuit judged
      - Finding 24's DC path and the common-mode repairs of finding 21.
      - ota_loop ``op_error_mv`` at every corner, and the crossings in doc/crossings.md
+   * - 37
+     - The drawn core's loads on op, on, outp and outn slow phase-1 settling and lower the output pole.
+     - Misses linearity and phase_margin_autozero
+     - Not built: the redraw cuts these loads.
+     - Rows linearity and phase_margin_autozero once zampt_core has its layout key

@@ -14,7 +14,7 @@ Zampt is a temperature front end IP for sensor-hub chips on IHP SG13G2. Two iden
 
 ## Status and results
 
-The whole channel is built as schematics on sg13_lv devices: the PTAT core with its 36/1 um pair on a lifted common source and its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each row, its schematic figure and its margin to the limit. The schematic figures come from the clean-clone CI run of 2026-12-23 at commit 19b9091 (`signoff run signoff/zampt.toml` inside `.ci/run`), except offset and the two restart_high rows, which stalled there in one run each (see doc/design-notes.md, Two more stalls at the core's drain d1) and are given from the whole run of the same day before the Miller capacitors were trimmed. Each figure is the worst over the corners that the row covers. The extracted column gives the drawn core's own row from the same CI run; the other rows do not yet simulate the drawing, and the model and the logic do not exist yet.
+The whole channel is built as schematics on sg13_lv devices: the PTAT core with its 36/1 um pair on a lifted common source and its start-up, the bias generator, the folded-cascode Miller OTA with its restart path, the switched-capacitor network with its CMFB, and the non-overlap generator from sg13g2_stdcell cells. The table gives each row, its schematic figure and its margin to the limit. The schematic figures come from the clean-clone CI run of 2026-12-23 at commit 19b9091 (`signoff run signoff/zampt.toml` inside `.ci/run`), except offset and the two restart_high rows, which stalled there in one run each (see doc/design-notes.md, Two more stalls at the core's drain d1) and are given from the whole run of the same day before the Miller capacitors were trimmed. Each figure is the worst over the corners that the row covers. The extracted column gives the drawn core's own row from the same CI run, and marks the two rows that the drawing as it stands fails (see Drawn core); no bench of the project runs those two or the other rows on the drawing yet, and the model and the logic do not exist yet.
 
 | Row | Limit | Schematic | Margin | Extracted |
 |---|---|---|---|---|
@@ -22,11 +22,11 @@ The whole channel is built as schematics on sg13_lv devices: the PTAT core with 
 | output_typical | 380 to 500 mV at 27 °C | 390.2 mV | 10.2 mV | not run |
 | output_ptat | 1250 to 1750 µV/K | 1287.8 µV/K at slow_cold | 37.8 µV/K | not run |
 | output_common_mode | at most 30 mV | 2.93 mV at fast_hot | 27.1 mV | not run |
-| linearity | at most 0.5 °C | 0.440 °C at slow_cold | 0.060 °C | not run |
+| linearity | at most 0.5 °C | 0.440 °C at slow_cold | 0.060 °C | fails at fast_hot |
 | offset | at most 0.3 mV, 20 samples | 0.078 mV | 0.222 mV | not run |
 | gain_error | at most 1 % | 0.364 % at fast_hot | 0.636 % | 0.487 % at fast_hot, before LVS (see Drawn core) |
 | phase_margin | at least 55° | 84.9° at fast_hot | 29.9° | not run |
-| phase_margin_autozero | at least 45° | 66.6° at fast_hot | 21.6° | not run |
+| phase_margin_autozero | at least 45° | 66.6° at fast_hot | 21.6° | fails |
 | noise | at most 20 µV rms, estimate | 35.6 µV | missed by 15.6 µV | not run |
 | core_loop_margin | at least 45° | 66.9° at slow_cold | 21.9° | not run |
 | startup_fast_ramp | at most 100 µs | 59.6 µs at slow_cold | 40.4 µs | not run |
@@ -54,7 +54,7 @@ The noise estimate is set by the OTA's noise frozen on the capacitors when p1e o
 
 ## Drawn core
 
-layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` in the same CI run DRC was clean and extraction ran, and the gain row on the extracted core gave 0.208, 0.194 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
+layout/zampt_core.py draws zampt_core from its netlists (`make layout`): the input pair as D A B B A D, the sampling and feedback units of both sides in one common-centroid array of two rows inside a ring of dummy units, and the other devices in rows. Each net has a Metal3 track in the channel above each row it uses, between vss shield tracks, and nets that span rows join on Metal4 spines at the right, between vss shield spines. signoff/zampt_core.toml judges the drawn core alone: it lists the core's own leaves, and its gain deck (benches/core_gain.sp) takes the PTAT core, the bias generator and the clock generator as netlists of its fixture. In `signoff run signoff/zampt_core.toml` in the same CI run DRC was clean and extraction ran, and the gain row on the extracted core gave 0.208, 0.194 and 0.487 % at typical, slow_cold and fast_hot. LVS refused the schematic, because the leaves still carry their cparasitic wire loads, so that extraction is not yet shown to match. With the drawing as it stands, linearity fails at fast_hot and at ff with 1.08 V, because the core has not recovered from the phase-1 kick when p1e opens, and phase_margin_autozero fails, because the drawing's loads on the OTA's first-stage outputs and on outp and outn move the output pole toward the crossover. The summing nodes' tracks still run on to their spines, and zampt_core has no layout key in signoff/zampt.toml, so the other rows above are on the schematic.
 
 ![zampt_core layout](doc/zampt_core_layout.png)
 

@@ -193,3 +193,11 @@ In the clean-clone CI run of 2026-12-23, after the Miller capacitors were trimme
 ## Linearity missed at typical once read after 20 cycles
 
 Read after 20 cycles instead of 8, the first PTAT core gave 0.581 C at typical against 0.5 C (`signoff sim signoff/zampt.toml linearity --corner typical`, schematic, 2026-12-23), so the earlier 0.549 C was not an effect of reading early. The cause was the core's curvature, with M2 at 1.5/0.3 um partly out of weak inversion. The 36/1 um pair on its lifted source brought linearity to 0.353 to 0.440 C over the three corners in the clean-clone CI run at commit 3b0962e.
+
+## The drawn core fails linearity at fast corners and the auto-zero margin
+
+With zampt_core taken from its extraction (capacitance only) and the other blocks as schematics, zampt_channel fails linearity at fast_hot and at ff with 1.08 V, and the auto-zero loop fails phase_margin_autozero, where the schematic core meets both. No bench of the project runs these cases on the drawing yet, because zampt_core has no layout key in signoff/zampt.toml, so no figure of them is given here. At the start of phase 1 the sampling capacitors kick vhi − vlo on both views. The schematic core has recovered when p1e opens; the drawn one has not, by an amount that changes with temperature, so the sampled difference bends. The slow part is the drawn OTA's common-mode settling in phase 1: the summing nodes' common mode still swings through phase 1 and reaches vhi, vlo and vcm through Cs. The extracted loads on the switched network, each added alone to the schematic, left the residue nearly unchanged, so the cause lies in the drawing's loads on the first-stage outputs op and on and on outp and outn, many times the schematics' wire loads. The same loads move the output pole toward the crossover, which takes the auto-zero margin under its row. Not mended yet: the redraw must cut these loads, and the two rows judge the drawing once zampt_core has its layout key.
+
+## The core-loop figure at slow_cold_high is not the loop's margin
+
+In the crossings run of 2026-12-23 (`make crossings`, schematic, doc/crossings.md) the core_loop bench gave -43.9 degrees at slow_cold_high (ss, 1.32 V, -20 C). Its AC analysis ran at an operating point with the core's difference at 93.1 mV (dv_op_mv), while the startup bench at the same corner settles at 54.5 mV (dv_end), so the bench linearised a state that the core does not reach, and the figure is withdrawn from the pending list. Not mended yet: the core_loop bench needs its operating point at the settled state before its figure at that corner counts.
