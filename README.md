@@ -50,7 +50,7 @@ The whole channel is built as schematics on sg13_lv devices: the PTAT core with 
 | restart_low_output (project) | at most 0.14 mV | 0.0001 mV | 0.140 mV | not run |
 | restart_low_common_mode (project) | at most 30 mV | 2.82 mV | 27.2 mV | not run |
 
-The noise estimate is set by the OTA's noise frozen on the capacitors when p1e opens (32.4 µV of 35.6 µV); the PTAT core gives 10.9 µV. The kick at slow_cold is left because the core has not recovered from the start of phase 1 when p1e opens. With the clock held off, the OTA keeps the held nodes inside the range, so the late start never reaches a rail (see doc/design-notes.md). The model, trim and logic rows have no bench yet. Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
+The noise estimate is set by the OTA's noise frozen on the capacitors when p1e opens (32.4 µV of 35.6 µV); the PTAT core gives 10.9 µV (noise deck on the schematic, same CI run). The kick at slow_cold is left because the core has not recovered from the start of phase 1 when p1e opens. With the clock held off, the OTA keeps the held nodes inside the range, so the late start never reaches a rail (see doc/design-notes.md). The model, trim and logic rows have no bench yet. Every unmet row and every part not built yet is in signoff/pending, with its reason, and CI prints that list.
 
 ## Drawn core
 
@@ -87,9 +87,9 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 | Run | Budget | Measured |
 |---|---|---|
-| Settled 20-cycle channel transient, one core | 90 s | 90.6 CPU-seconds and 9536 time points at typical (70.3 s slow_cold, 71.5 s fast_hot) in the CI run named above, with every core busy, and 98.6 s in the run at commit 3b0962e, which misses the budget under that load; 75.7 s in the whole run before them |
-| Kick bench, six cycles | | 38 to 40 CPU-seconds at each corner |
-| Whole CI, 8 cores | 30 min | 15 min 33 s in the CI run named above, and 17 min 7 s in the clean-clone CI run at commit 3b0962e, after the offset and restart decks moved to reltol 1e-4 |
+| Settled 20-cycle channel transient, one core | 90 s | 118.1 s of ngspice analysis time and 9536 time points at typical (125.2 s slow_cold, 122.4 s fast_hot) in the clean-clone CI run at commit adaeb14, with every core busy, which misses the budget; device evaluation takes 109.5 s of it, and 3089 of 12625 steps are rejected. 90.6 s in the CI run named above |
+| Kick bench, six cycles | | 78.2 s at typical (72.8 s slow_cold, 69.0 s fast_hot) in the run at adaeb14 |
+| Whole CI, 8 cores | 30 min | 22 min 41 s in the run at adaeb14, 15 min 33 s in the CI run named above |
 
 The benches run with the hub clock written out edge by edge, vdd driven straight from the supply source and a 1 µs maximum step. Each setting was compared with the earlier tight one on every figure of the channel, gain, offset and restart benches; the table is in doc/design-notes.md (The faster bench setting against the tight one). The kick keeps a 0.1 fC charge tolerance on its own bench, the offset deck a 0.1 fC charge tolerance and a 250 ns step, and the channel and linearity benches reltol 1e-4, each for a reason given there.
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry gives a failure met while building the channel, its cause and its fix.
+Each entry gives a failure met while building the channel, its cause and its fix. Every figure here comes from the schematic unless its entry says extracted; no figure comes from the model, which does not exist yet. Where an entry names no run, the run that made its figures was not recorded.
 
 ## xschem wrote the leaf cells without a .subckt line
 
